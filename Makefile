@@ -1,0 +1,45 @@
+# ==============================================================================
+# Makefile - ROAN build, tests and sign-off
+# ==============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= tt
+
+.PHONY: all converter bench check test signoff pending ramp clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# main job: the whole converter at one corner, codes and error
+# ------------------------------------------------------------------------------
+converter: benches/ramp64.inc
+	$(SIGNOFF) sim signoff/roan.toml converter --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=ota_loop CORNER=ss
+bench:
+	$(SIGNOFF) sim signoff/roan.toml $(BENCH) --corner $(CORNER)
+
+benches/ramp64.inc: benches/gen_ramp.py
+	$(PYTHON) benches/gen_ramp.py --out $@
+
+# ------------------------------------------------------------------------------
+# tests: own tests, then sign-off of every configuration, then the open items
+# ------------------------------------------------------------------------------
+check: test signoff pending
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

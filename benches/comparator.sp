@@ -1,0 +1,222 @@
+* ==============================================================================
+* comparator.sp - comparator thresholds, decision time and DAC enable delay
+* ==============================================================================
+
+.option num_threads=1 klu
+.csparam half  = {vddd/2}
+.csparam tenth = {vddd/10}
+
+* differential input of each comparator, moved by the search below
+.param dh55 = 0.125
+.param dl55 = -0.125
+.param dh65 = 0.125
+.param dl65 = -0.125
+
+* ------------------------------------------------------------------------------
+* supplies and phases
+* ------------------------------------------------------------------------------
+* The phases follow the generator's timing at tt (p1e falls 0.4 ns before
+* p1, p2 rises 1 ns after p1 falls) with 150 ps edges through 100 ohm.
+* They start in the track phase, so every comparator tracks from the
+* operating point. KLU is used because the sparse solver needs source
+* stepping for the operating point of this deck.
+Vdda    vdda   0 {vdd}
+Vddd    vddd   0 {vddd}
+Vddap   vddap  0 {vdd}
+Vdddp   vdddp  0 {vddd}
+
+.subckt phase out vddd vss init=1 first=0 second=25n
+Vph     src vss pulse({init*vddd} {(1-init)*vddd} {first} 150p 150p {second-first-150p} 50n)
+Rph     src out 100
+.ends phase
+
+Xp1e    p1e  vddd 0 phase init=1 first=1.0n second=27.4n
+Xp1eb   p1eb vddd 0 phase init=0 first=1.0n second=27.4n
+Xp1     p1   vddd 0 phase init=1 first=1.4n second=27.4n
+Xp1b    p1b  vddd 0 phase init=0 first=1.4n second=27.4n
+Xp2     p2   vddd 0 phase init=0 first=2.4n second=26.4n
+Cp1     p1   0 1.0p
+Cp1b    p1b  0 1.0p
+Cp2     p2   0 1.0p
+Cp1e    p1e  0 0.5p
+Cp1eb   p1eb 0 0.5p
+
+* ------------------------------------------------------------------------------
+* one comparator per threshold and input common mode
+* ------------------------------------------------------------------------------
+* Taps come from the ideal ladder voltages through the ladder's 25 kohm with
+* their 1 pF capacitors, inputs through 50 ohm, vcmc through 1 kohm.
+.subckt compcase inp inn thp thn p1 p1b p1e p1eb p2 vdda vddd
++ cm=0.6 vd=0 tp=0.6625 tn=0.5375
+Vip     ips  0 {cm+vd/2}
+Vin     ins  0 {cm-vd/2}
+Rip     ips  inp 50
+Rin     ins  inn 50
+Vtp     tps  0 {tp}
+Vtn     tns  0 {tn}
+Rtp     tps  thp 25k
+Rtn     tns  thn 25k
+XCtp    thp  0 cap_cmim w=25.8u l=25.8u
+XCtn    thn  0 cap_cmim w=25.8u l=25.8u
+Vcmc    cms  0 0.65
+Rcmc    cms  vcmc 1k
+Xcmp    inp inn thp thn p1 p1b p1e p1eb p2 up upb dn dnb q qb vcmc vdda vddd 0
++ comparator
+Cup     up   0 20f
+Cupb    upb  0 20f
+Cdn     dn   0 20f
+Cdnb    dnb  0 20f
+.ends compcase
+
+Xh55 inph55 innh55 thph55 thnh55 p1 p1b p1e p1eb p2 vddap vdddp compcase cm=0.55 vd={dh55} tp=0.6625 tn=0.5375
+Xl55 inpl55 innl55 thpl55 thnl55 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.55 vd={dl55} tp=0.5375 tn=0.6625
+Xh65 inph65 innh65 thph65 thnh65 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.65 vd={dh65} tp=0.6625 tn=0.5375
+Xl65 inpl65 innl65 thpl65 thnl65 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.65 vd={dl65} tp=0.5375 tn=0.6625
+
+.control
+
+* ------------------------------------------------------------------------------
+* threshold search, 10 halvings of +-64 mV around the ideal
+* ------------------------------------------------------------------------------
+* A comparison that shows neither decision at the end counts as a 0 and is
+* counted as undecided. A threshold outside the bracket ends at its edge,
+* which still reads as an error of at least 64 mV.
+let lo = vector(4)
+let hi = vector(4)
+let lo[0] = 0.125-0.064
+let hi[0] = 0.125+0.064
+let lo[1] = -0.125-0.064
+let hi[1] = -0.125+0.064
+let lo[2] = lo[0]
+let hi[2] = hi[0]
+let lo[3] = lo[1]
+let hi[3] = hi[1]
+let undecided = 0
+let mid = vector(4)
+
+let iteration = 0
+while iteration < 10
+  let mid = (lo+hi)/2
+  let m0 = mid[0]
+  let m1 = mid[1]
+  let m2 = mid[2]
+  let m3 = mid[3]
+  alterparam dh55 = $&m0
+  alterparam dl55 = $&m1
+  alterparam dh65 = $&m2
+  alterparam dl65 = $&m3
+  reset
+  tran 50p 4.5n
+  let k = 0
+  foreach c h55 l55 h65 l65
+    let last = length(time)-1
+    let one  = v(x{$c}.xcmp.dec1)[last]
+    let zero = v(x{$c}.xcmp.dec0)[last]
+    if one > $&half
+      let hi[k] = mid[k]
+    else
+      let lo[k] = mid[k]
+    end
+    if (one < $&half) & (zero < $&half)
+      let undecided = undecided+1
+    end
+    let k = k+1
+  end
+  destroy all
+  let iteration = iteration+1
+end
+
+let threshold = (lo+hi)/2
+let threshold_h055_mv = 1000*threshold[0]
+let threshold_l055_mv = 1000*threshold[1]
+let threshold_h065_mv = 1000*threshold[2]
+let threshold_l065_mv = 1000*threshold[3]
+let error = vector(4)
+let error[0] = abs(threshold[0]-0.125)
+let error[1] = abs(threshold[1]+0.125)
+let error[2] = abs(threshold[2]-0.125)
+let error[3] = abs(threshold[3]+0.125)
+let threshold_error_mv = 1000*vecmax(error)
+
+* ------------------------------------------------------------------------------
+* decision time, DAC enable delay, gate common mode and power
+* ------------------------------------------------------------------------------
+* h55 and l55 run at 1 mV past their thresholds, h65 and l65 at 0.1 mV.
+* The time constant of the bottom-plate short is read between 1/e and
+* 1/e^2 of its starting difference, clear of the switch's turn-on edge.
+* The gate common mode is read as the strobe starts to rise.
+* The run ends once the latch has been reset by the next track phase,
+* so its supply charge is that of a whole 50 ns cycle.
+let m0 = hi[0]+1m
+let m1 = lo[1]-1m
+let m2 = hi[2]+0.1m
+let m3 = lo[3]-0.1m
+alterparam dh55 = $&m0
+alterparam dl55 = $&m1
+alterparam dh65 = $&m2
+alterparam dl65 = $&m3
+reset
+tran 10p 31n
+
+meas tran tstb_h55 when v(xh55.xcmp.strobe)=$&half rise=1
+meas tran tstb_l55 when v(xl55.xcmp.strobe)=$&half rise=1
+meas tran tdec_h55 when v(xh55.xcmp.dec1)=$&half rise=1
+meas tran tdec_l55 when v(xl55.xcmp.dec0)=$&half rise=1
+meas tran tdec_h65 when v(xh65.xcmp.dec1)=$&half rise=1
+meas tran tdec_l65 when v(xl65.xcmp.dec0)=$&half rise=1
+meas tran tamp when v(p2)=$&half rise=1
+meas tran tp1fall when v(p1)=$&half fall=1
+meas tran tup_h65 when v(xh65.up)=$&half rise=1
+meas tran tdn_l65 when v(xl65.dn)=$&half rise=1
+meas tran wrong_h65 max v(xh65.dn) from=0 to=28n
+meas tran wrong_l65 max v(xl65.up) from=0 to=28n
+meas tran gp55 find v(xh55.xcmp.gp) when v(xh55.xcmp.strobe)=$&tenth rise=1
+meas tran gn55 find v(xh55.xcmp.gn) when v(xh55.xcmp.strobe)=$&tenth rise=1
+meas tran gp65 find v(xh65.xcmp.gp) when v(xh65.xcmp.strobe)=$&tenth rise=1
+meas tran gn65 find v(xh65.xcmp.gn) when v(xh65.xcmp.strobe)=$&tenth rise=1
+meas tran vcmc55 find v(xh55.vcmc) when v(xh55.xcmp.strobe)=$&tenth rise=1
+let dbottom = v(xh55.xcmp.bip)-v(xh55.xcmp.bin)
+meas tran tshort when v(xh55.xcmp.sh)=$&half rise=1
+meas tran dstart find dbottom when v(xh55.xcmp.sh)=$&half rise=1
+let dtarget1 = dstart/exp(1)
+let dtarget2 = dstart/exp(2)
+meas tran tsettle1 when dbottom=$&dtarget1 fall=1
+meas tran tsettle2 when dbottom=$&dtarget2 fall=1
+meas tran ia avg i(vddap) from=0.5n to=30.5n
+meas tran id avg i(vdddp) from=0.5n to=30.5n
+
+let decision_ns = 1e9*max(tdec_h55-tstb_h55, tdec_l55-tstb_l55)
+let comp_short_tau_ns = 1e9*(tsettle2-tsettle1)
+let comp_short_settle_ns = 1e9*(tsettle1-tshort)
+let strobe_delay_ns = 1e9*(tstb_h55-tp1fall)
+let start_h65 = max(tamp, tdec_h65)
+let start_l65 = max(tamp, tdec_l65)
+let dac_delay_ns = 1e9*max(tup_h65-start_h65, tdn_l65-start_l65)
+let dac_wrong_mv = 1000*max(wrong_h65, wrong_l65)
+let gate_cm055_v = (gp55+gn55)/2
+let gate_cm065_v = (gp65+gn65)/2
+let gate_cm_v = gate_cm055_v
+let gate_cm_shift_mv = 1000*max(abs(gate_cm055_v-vcmc55), abs(gate_cm065_v-vcmc55))
+let power_uw = -1e6*(ia+id)*2*$&half*30/50
+
+* The logic copy must still hold each decision after the latch has reset.
+* A latch that has not reset by the end counts as ten errors.
+let last = length(time)-1
+let q_hold_errors = 0
+if v(xh55.q)[last] < $&half
+  let q_hold_errors = q_hold_errors+1
+end
+if v(xl55.q)[last] > $&half
+  let q_hold_errors = q_hold_errors+1
+end
+if v(xh55.xcmp.sa1)[last] < $&half
+  let q_hold_errors = q_hold_errors+10
+end
+
+print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
+print undecided
+print decision_ns dac_delay_ns dac_wrong_mv comp_short_tau_ns comp_short_settle_ns strobe_delay_ns
+print gate_cm_v gate_cm055_v gate_cm065_v gate_cm_shift_mv power_uw q_hold_errors
+.endc
+
+.end

@@ -1,0 +1,78 @@
+ROAN converter, 64-sample full-scale ramp at 20 MS/s
+* ==============================================================================
+* converter.sp - whole converter from the operating point
+* ==============================================================================
+.include $ROOT/circuits/mdac.sp
+.include $ROOT/circuits/stage.sp
+.include $ROOT/circuits/flash.sp
+.include $ROOT/circuits/roan.sp
+.csparam vdda_v={vdd}
+.csparam vddd_v={vddd}
+
+* ------------------------------------------------------------------------------
+* supplies and references
+* ------------------------------------------------------------------------------
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VREFP refp_src 0 0.85
+VREFN refn_src 0 0.35
+VVCM  vcm_src  0 0.6
+RREFP refp_src refp 25
+RREFN refn_src refn 25
+RVCM  vcm_src  vcm  25
+
+* ------------------------------------------------------------------------------
+* clock: 50 ohm source, 100 ps edges, first rising edge at 5 ns
+* ------------------------------------------------------------------------------
+VCLK clk_src 0 PULSE(0 {vddd} 5n 100p 100p 24.9n 50n)
+RCLK clk_src clk 50
+
+* ------------------------------------------------------------------------------
+* input: staircase through 50 ohm a side
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/ramp64.inc
+RINP vsp vinp 50
+RINN vsn vinn 50
+
+* ------------------------------------------------------------------------------
+* converter
+* ------------------------------------------------------------------------------
+XADC vinp vinn refp refn vcm clk vdda vddd 0
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 raw16 raw17
++ roan
+
+.save v(clk) v(vsp) v(vsn) v(vcm)
++ v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
++ v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
++ i(VDDA) i(VDDD) i(VVCM)
+
+* 4 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic
+.tran 0.1n 3.7u 0 0.5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+
+* power over the 64 samples (clk falling edges 4 to 68)
+meas tran idda avg i(VDDA) from=230n to=3430n
+meas tran iddd avg i(VDDD) from=230n to=3430n
+let power_mw = -1e3 * (vdda_v * idda + vddd_v * iddd)
+echo "power_mw = $&power_mw"
+
+* vcm pin load (no OTA node may hang on it)
+meas tran ivcm_avg avg i(VVCM) from=230n to=3430n
+meas tran ivcm_max max i(VVCM) from=230n to=3430n
+meas tran ivcm_min min i(VVCM) from=230n to=3430n
+let vcm_current_avg_ua = 1e6 * ivcm_avg
+let vcm_current_peak_ua = 1e6 * max(abs(ivcm_max), abs(ivcm_min))
+echo "vcm_current_avg_ua = $&vcm_current_avg_ua"
+echo "vcm_current_peak_ua = $&vcm_current_peak_ua"
+
+wrdata converter.dat v(clk) v(vsp) v(vsn)
++ v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
++ v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
+echo "warmup = 4" > converter.cfg
+echo "samples = 64" >> converter.cfg
+.endc
+.end

@@ -1,0 +1,28 @@
+* ==============================================================================
+* mdac.sp - MDACs of stages 1, 2 and 3 to 8
+* ==============================================================================
+* Each MDAC is its OTA closed around its switched-capacitor network. The
+* summing node of side p (sump) goes to the OTA's inverting input. ps is
+* the sample phase, pa the amplify phase, and bg/pg the bootstrap ordering
+* lines of each.
+
+.subckt mdac1 vinp vinn outp outn refp refn vcm vcmi ibias ps psb pse bgs pgs pa pab bga pga
++ lup lupb ldn ldnb hup hupb hdn hdnb vdda vss
+XOTA sumn sump outp outn pa pab ps psb vcm ibias vdda vss ota1
+XSC  vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++    lup lupb ldn ldnb hup hupb hdn hdnb vdda vss mdac1_sc
+.ends mdac1
+
+.subckt mdac2 vinp vinn outp outn refp refn vcm vcmi ibias ps psb pse bgs pgs pa pab bga pga
++ lup lupb ldn ldnb hup hupb hdn hdnb vdda vss
+XOTA sumn sump outp outn pa pab ps psb vcm ibias vdda vss ota2
+XSC  vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++    lup lupb ldn ldnb hup hupb hdn hdnb vdda vss mdac2_sc
+.ends mdac2
+
+.subckt mdac3 vinp vinn outp outn refp refn vcm vcmi ibias ps psb pse bgs pgs pa pab bga pga
++ lup lupb ldn ldnb hup hupb hdn hdnb vdda vss
+XOTA sumn sump outp outn pa pab ps psb vcm ibias vdda vss ota2
+XSC  vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++    lup lupb ldn ldnb hup hupb hdn hdnb vdda vss mdac3_sc
+.ends mdac3

@@ -1,0 +1,111 @@
+==============================
+ROAN design review of the plan
+==============================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below was shown
+with a failing case and fixed in the plan before the first circuit was drawn.
+The last column names the row or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - At ss, 1.14 V, -20 C a transmission gate passing 0.6 V is near cut-off
+       (Vgs 0.54 V, Vsg 0.60 V against 0.66 to 0.70 V of threshold with body
+       effect). A DAC zero switch to vcm would be 10 to 20 kohm and leave 2.7
+       LSB after 22 ns, and a feedback switch of that kind costs 20 degrees of
+       phase margin.
+     - The DAC zero level drives one half of Cs to refp and the other to refn.
+       Input and feedback switches are bootstrapped. Switches at mid-rail that
+       need not be fast are long-channel transmission gates.
+     - Row switch_resistance (switches bench) at every corner, ss -20 C among
+       them; settling and ota_loop rows at -20 C.
+   * - R2
+     - major
+     - At an input common mode of 0.55 V a four-input StrongARM's thresholds
+       move from +-125 mV to about +-220 mV, beyond the 1.5-bit redundancy with
+       a 2 sigma offset (vin = +0.27 V gives code 767 for 788).
+     - The comparator samples its input and threshold on capacitors, so its
+       pair sits at vcmc whatever the input common mode.
+     - Row comparator_threshold (comparator bench at input common mode 0.55
+       and 0.65 V, every corner).
+   * - R3
+     - major
+     - A two-pole loop at 60 degrees needs 8.3 tau to settle to 10 bits, not
+       6.9. With 20.9 ns at 55% duty and 0.8 V of initial error, a 60 MHz loop
+       leaves 0.37 to 0.64 LSB against 0.25 LSB.
+     - beta*fu of at least 90 MHz at every corner, 130 MHz at tt, with Cc and
+       gm1 raised together.
+     - Locked row settling, from the settling bench at 55% duty with the
+       worst preceding sample, at -20 and 85 C.
+   * - R4
+     - major
+     - At +-0.5 V every stage's error peaks on the same codes. Stages 2 to 8
+       add 0.37 LSB, and the ladder's 2.5 uA through 25 ohm shortens VR by 125
+       uV, for 1.65 LSB in all against 1.5.
+     - Settling held below 0.1 LSB, stages 2 to 8 budgeted as a geometric
+       sum, ladder of 400 kohm or more.
+     - Locked ramp row at every corner; the converter post prints the error at
+       both ends of the ramp (error_low_lsb, error_high_lsb).
+   * - R5
+     - major
+     - In the idle phase a 1 mV offset saturates the OTA's second stage. A
+       reset to the vcm pin then carries 1 to 2 mA and moves vcm by 25 to 55 mV
+       for the stages that are amplifying.
+     - Idle-phase shorts of the folded-stage outputs and of the outputs inside
+       each OTA. No OTA node connects to the vcm pin.
+     - Row settling_mismatch (three fixed-seed mismatch samples); the
+       converter bench prints the vcm pin's current.
+   * - R6
+     - major
+     - At ff, 1.26 V, a pin at 0.90 V boosts the switch gate to 2.0 V, so an
+       uncascoded pull-down sees the kit's minimum BVDSS. An input driven to
+       vdda takes the node to about 2.4 V.
+     - Every device from the boosted node to ground is cascoded with its gate
+       at vdda. Gate-to-bulk above the supply only on the switch while its
+       channel is inverted.
+     - Row bootstrap_stress (stress bench, input pins at both rails, every
+       corner with ff 1.26 V 85 C among them).
+   * - R7
+     - major
+     - The plan's CPU budget left out runs and faults, and the sum of 320 to
+       400 CPU-minutes would pass CI's stop on 2 cores.
+     - A CPU table of every run and fault, about 185 CPU-minutes, no fault on
+       the converter rows.
+     - The converter's CPU time at tt and the whole CI run's time are recorded
+       in the README.
+   * - R8
+     - minor
+     - The folded stage's noise factor is about 3.5, so OTA noise is about
+       240 uV and SNDR has only 0.5 dB over the 58 dB stretch row.
+     - Cc raised to 0.8 pF with gm1 at fixed beta*fu.
+     - The model's noise estimate from .noise (the model is not built yet and
+       stands in signoff/pending).
+   * - R9
+     - minor
+     - A decision that arrives after phi2 rises leaves the old decision on the
+       DAC, which first drives the old reference.
+     - DAC switches close only once the StrongARM has decided, break before
+       make. The latch copy serves the logic only.
+     - Comparator bench at 0.1 mV overdrive (dac_delay_ns), every corner.
+   * - R10
+     - minor
+     - The bias may take 10 us after power-up, the CMFB many cycles, and a
+       clock stop lets held nodes leak, while valid would rise five cycles
+       after reset.
+     - valid rises 256 cycles after reset, and rst_n is required after
+       power-up and after any clock stop.
+     - Correction logic's valid counter (Icarus test of the logic); the reset
+       test and the converter run from a supply ramp are not built yet and
+       stand in signoff/pending.
