@@ -2,9 +2,10 @@
 * comparator.sp - comparator thresholds, decision time and DAC enable delay
 * ==============================================================================
 
-.option num_threads=1 klu
+.option num_threads=1
 .csparam half  = {vddd/2}
 .csparam tenth = {vddd/10}
+.csparam third = {0.3*vdd}
 
 * differential input of each comparator, moved by the search below
 .param dh55 = 0.125
@@ -13,40 +14,59 @@
 .param dl65 = -0.125
 
 * ------------------------------------------------------------------------------
-* supplies and phases
+* supplies, clock and phase generator
 * ------------------------------------------------------------------------------
-* The phases follow the generator's timing at tt (p1e falls 0.4 ns before
-* p1, p2 rises 1 ns after p1 falls) with 150 ps edges through 100 ohm.
-* They start in the track phase, so every comparator tracks from the
-* operating point. KLU is used because the sparse solver needs source
-* stepping for the operating point of this deck.
+* The comparators track in phase 1 and sit at the far end of the lines of
+* a phase generator, each line 1 mm of 0.5 um Metal3 (200 ohm, 150 fF of
+* wire estimate in four sections) with the rest of its load at the far end.
+* clk is high from the start, so every comparator tracks from the operating
+* point, and falls at 0.5 ns.
 Vdda    vdda   0 {vdd}
 Vddd    vddd   0 {vddd}
 Vddap   vddap  0 {vdd}
 Vdddp   vdddp  0 {vddd}
+Vclk    clks   0 pulse({vddd} 0 0.5n 100p 100p 24.9n 50n)
+Rclk    clks   clk 50
 
-.subckt phase out vddd vss init=1 first=0 second=25n
-Vph     src vss pulse({init*vddd} {(1-init)*vddd} {first} 150p 150p {second-first-150p} 50n)
-Rph     src out 100
-.ends phase
+.subckt line near far load=1p
+R1  near w1  50
+R2  w1   w2  50
+R3  w2   w3  50
+R4  w3   far 50
+C0  near 0   18.75f
+C1  w1   0   37.5f
+C2  w2   0   37.5f
+C3  w3   0   37.5f
+C4  far  0   {18.75f+load}
+.ends line
 
-Xp1e    p1e  vddd 0 phase init=1 first=1.0n second=27.4n
-Xp1eb   p1eb vddd 0 phase init=0 first=1.0n second=27.4n
-Xp1     p1   vddd 0 phase init=1 first=1.4n second=27.4n
-Xp1b    p1b  vddd 0 phase init=0 first=1.4n second=27.4n
-Xp2     p2   vddd 0 phase init=0 first=2.4n second=26.4n
-Cp1     p1   0 1.0p
-Cp1b    p1b  0 1.0p
-Cp2     p2   0 1.0p
-Cp1e    p1e  0 0.5p
-Cp1eb   p1eb 0 0.5p
+Xpg     clk p1n p1bn p1en p1ebn p2n p2bn p2en p2ebn bg1 pg1 bg2 pg2
++       sh1n sh1bn stb1n sh2 sh2b stb2 vddd 0 phasegen
+Xw01    p1n   p1   line load=1.0p
+Xw02    p1bn  p1b  line load=1.0p
+Xw03    p1en  p1e  line load=0.5p
+Xw04    p1ebn p1eb line load=0.5p
+Xw05    p2n   p2   line load=1.0p
+Xw06    p2bn  p2b  line load=1.0p
+Xw07    p2en  p2e  line load=0.5p
+Xw08    p2ebn p2eb line load=0.5p
+Xw13    sh1n  sh1  line load=70f
+Xw14    sh1bn sh1b line load=140f
+Xw15    stb1n stb1 line load=140f
+Cbg1    bg1   0    374f
+Cpg1    pg1   0    246f
+Cbg2    bg2   0    374f
+Cpg2    pg2   0    246f
+Csh2    sh2   0    230f
+Csh2b   sh2b  0    310f
+Cstb2   stb2  0    310f
 
 * ------------------------------------------------------------------------------
 * one comparator per threshold and input common mode
 * ------------------------------------------------------------------------------
 * Taps come from the ideal ladder voltages through the ladder's 25 kohm with
 * their 1 pF capacitors, inputs through 50 ohm, vcmc through 1 kohm.
-.subckt compcase inp inn thp thn p1 p1b p1e p1eb p2 vdda vddd
+.subckt compcase inp inn thp thn p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda vddd
 + cm=0.6 vd=0 tp=0.6625 tn=0.5375
 Vip     ips  0 {cm+vd/2}
 Vin     ins  0 {cm-vd/2}
@@ -60,7 +80,8 @@ XCtp    thp  0 cap_cmim w=25.8u l=25.8u
 XCtn    thn  0 cap_cmim w=25.8u l=25.8u
 Vcmc    cms  0 0.65
 Rcmc    cms  vcmc 1k
-Xcmp    inp inn thp thn p1 p1b p1e p1eb p2 up upb dn dnb q qb vcmc vdda vddd 0
+Xcmp    inp inn thp thn p1 p1b p1e p1eb sh1 sh1b stb1 p2 up upb dn dnb q qb vcmc vdda
++ vddd 0
 + comparator
 Cup     up   0 20f
 Cupb    upb  0 20f
@@ -68,18 +89,18 @@ Cdn     dn   0 20f
 Cdnb    dnb  0 20f
 .ends compcase
 
-Xh55 inph55 innh55 thph55 thnh55 p1 p1b p1e p1eb p2 vddap vdddp compcase cm=0.55 vd={dh55} tp=0.6625 tn=0.5375
-Xl55 inpl55 innl55 thpl55 thnl55 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.55 vd={dl55} tp=0.5375 tn=0.6625
-Xh65 inph65 innh65 thph65 thnh65 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.65 vd={dh65} tp=0.6625 tn=0.5375
-Xl65 inpl65 innl65 thpl65 thnl65 p1 p1b p1e p1eb p2 vdda  vddd  compcase cm=0.65 vd={dl65} tp=0.5375 tn=0.6625
+Xh55 inph55 innh55 thph55 thnh55 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vddap vdddp compcase cm=0.55 vd={dh55} tp=0.6625 tn=0.5375
+Xl55 inpl55 innl55 thpl55 thnl55 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.55 vd={dl55} tp=0.5375 tn=0.6625
+Xh65 inph65 innh65 thph65 thnh65 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dh65} tp=0.6625 tn=0.5375
+Xl65 inpl65 innl65 thpl65 thnl65 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dl65} tp=0.5375 tn=0.6625
 
 .control
 
 * ------------------------------------------------------------------------------
 * threshold search, 10 halvings of +-64 mV around the ideal
 * ------------------------------------------------------------------------------
-* A comparison that shows neither decision at the end counts as a 0 and is
-* counted as undecided. A threshold outside the bracket ends at its edge,
+* A comparison whose latch outputs are less than half a supply apart at the
+* end counts as a 0 and is counted as undecided. A threshold outside the bracket ends at its edge,
 * which still reads as an error of at least 64 mV.
 let lo = vector(4)
 let hi = vector(4)
@@ -106,18 +127,17 @@ while iteration < 10
   alterparam dh65 = $&m2
   alterparam dl65 = $&m3
   reset
-  tran 50p 4.5n
+  tran 50p 4n
   let k = 0
   foreach c h55 l55 h65 l65
     let last = length(time)-1
-    let one  = v(x{$c}.xcmp.dec1)[last]
-    let zero = v(x{$c}.xcmp.dec0)[last]
-    if one > $&half
+    let split = v(x{$c}.xcmp.sa0)[last]-v(x{$c}.xcmp.sa1)[last]
+    if split > $&half
       let hi[k] = mid[k]
     else
       let lo[k] = mid[k]
     end
-    if (one < $&half) & (zero < $&half)
+    if abs(split) < $&half
       let undecided = undecided+1
     end
     let k = k+1
@@ -142,6 +162,8 @@ let threshold_error_mv = 1000*vecmax(error)
 * decision time, DAC enable delay, gate common mode and power
 * ------------------------------------------------------------------------------
 * h55 and l55 run at 1 mV past their thresholds, h65 and l65 at 0.1 mV.
+* The decision counts once the falling latch output has passed 0.3 vdda,
+* where the DAC enables switch.
 * The time constant of the bottom-plate short is read between 1/e and
 * 1/e^2 of its starting difference, clear of the switch's turn-on edge.
 * The gate common mode is read as the strobe starts to rise.
@@ -156,39 +178,38 @@ alterparam dl55 = $&m1
 alterparam dh65 = $&m2
 alterparam dl65 = $&m3
 reset
-tran 10p 31n
+tran 10p 30n
 
-meas tran tstb_h55 when v(xh55.xcmp.strobe)=$&half rise=1
-meas tran tstb_l55 when v(xl55.xcmp.strobe)=$&half rise=1
-meas tran tdec_h55 when v(xh55.xcmp.dec1)=$&half rise=1
-meas tran tdec_l55 when v(xl55.xcmp.dec0)=$&half rise=1
-meas tran tdec_h65 when v(xh65.xcmp.dec1)=$&half rise=1
-meas tran tdec_l65 when v(xl65.xcmp.dec0)=$&half rise=1
+meas tran tstb when v(stb1)=$&half rise=1
+meas tran tdec_h55 when v(xh55.xcmp.sa1)=$&third fall=1
+meas tran tdec_l55 when v(xl55.xcmp.sa0)=$&third fall=1
+meas tran tdec_h65 when v(xh65.xcmp.sa1)=$&third fall=1
+meas tran tdec_l65 when v(xl65.xcmp.sa0)=$&third fall=1
 meas tran tamp when v(p2)=$&half rise=1
 meas tran tp1fall when v(p1)=$&half fall=1
 meas tran tup_h65 when v(xh65.up)=$&half rise=1
 meas tran tdn_l65 when v(xl65.dn)=$&half rise=1
 meas tran wrong_h65 max v(xh65.dn) from=0 to=28n
 meas tran wrong_l65 max v(xl65.up) from=0 to=28n
-meas tran gp55 find v(xh55.xcmp.gp) when v(xh55.xcmp.strobe)=$&tenth rise=1
-meas tran gn55 find v(xh55.xcmp.gn) when v(xh55.xcmp.strobe)=$&tenth rise=1
-meas tran gp65 find v(xh65.xcmp.gp) when v(xh65.xcmp.strobe)=$&tenth rise=1
-meas tran gn65 find v(xh65.xcmp.gn) when v(xh65.xcmp.strobe)=$&tenth rise=1
-meas tran vcmc55 find v(xh55.vcmc) when v(xh55.xcmp.strobe)=$&tenth rise=1
+meas tran gp55 find v(xh55.xcmp.gp) when v(stb1)=$&tenth rise=1
+meas tran gn55 find v(xh55.xcmp.gn) when v(stb1)=$&tenth rise=1
+meas tran gp65 find v(xh65.xcmp.gp) when v(stb1)=$&tenth rise=1
+meas tran gn65 find v(xh65.xcmp.gn) when v(stb1)=$&tenth rise=1
+meas tran vcmc55 find v(xh55.vcmc) when v(stb1)=$&tenth rise=1
 let dbottom = v(xh55.xcmp.bip)-v(xh55.xcmp.bin)
-meas tran tshort when v(xh55.xcmp.sh)=$&half rise=1
-meas tran dstart find dbottom when v(xh55.xcmp.sh)=$&half rise=1
+meas tran tshort when v(sh1)=$&half rise=1
+meas tran dstart find dbottom when v(sh1)=$&half rise=1
 let dtarget1 = dstart/exp(1)
 let dtarget2 = dstart/exp(2)
 meas tran tsettle1 when dbottom=$&dtarget1 fall=1
 meas tran tsettle2 when dbottom=$&dtarget2 fall=1
-meas tran ia avg i(vddap) from=0.5n to=30.5n
-meas tran id avg i(vdddp) from=0.5n to=30.5n
+meas tran ia avg i(vddap) from=0n to=30n
+meas tran id avg i(vdddp) from=0n to=30n
 
-let decision_ns = 1e9*max(tdec_h55-tstb_h55, tdec_l55-tstb_l55)
+let decision_ns = 1e9*max(tdec_h55-tstb, tdec_l55-tstb)
 let comp_short_tau_ns = 1e9*(tsettle2-tsettle1)
 let comp_short_settle_ns = 1e9*(tsettle1-tshort)
-let strobe_delay_ns = 1e9*(tstb_h55-tp1fall)
+let strobe_delay_ns = 1e9*(tstb-tp1fall)
 let start_h65 = max(tamp, tdec_h65)
 let start_l65 = max(tamp, tdec_l65)
 let dac_delay_ns = 1e9*max(tup_h65-start_h65, tdn_l65-start_l65)

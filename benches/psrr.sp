@@ -159,7 +159,7 @@ CWSTB2 stb2 0 150f
 
 .control
 let lsb = 1/1024
-tran 0.1n 1015n 0 0.2n
+tran 0.1n 1015n 0 0.5n
 let o1d = v(o1p) - v(o1n)
 meas tran hum2 find o1d when v(p2e)=0.55 fall=4
 set hum2 = $&hum2
@@ -199,7 +199,7 @@ meas tran hum19 find o1d when v(p2e)=0.55 fall=21
 set hum19 = $&hum19
 alterparam ripple=0
 reset
-tran 0.1n 1015n 0 0.2n
+tran 0.1n 1015n 0 0.5n
 let o1d = v(o1p) - v(o1n)
 meas tran quiet2 find o1d when v(p2e)=0.55 fall=4
 meas tran quiet3 find o1d when v(p2e)=0.55 fall=5

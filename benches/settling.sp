@@ -113,7 +113,7 @@ CWSTB2 stb2 0 150f
 
 .control
 let lsb = 1/1024
-tran 0.1n 420n 0 0.2n
+tran 0.1n 420n 0 0.5n
 let o1d = v(o1p) - v(o1n)
 meas tran fast2 find o1d when v(p2e)=0.55 fall=4
 set fast2 = $&fast2
@@ -129,7 +129,7 @@ meas tran fast7 find o1d when v(p2e)=0.55 fall=9
 set fast7 = $&fast7
 alterparam tlow=200n
 reset
-tran 0.1n 1850n 0 0.2n
+tran 0.1n 1850n 0 2n
 let o1d = v(o1p) - v(o1n)
 meas tran slow2 find o1d when v(p2e)=0.55 fall=4
 meas tran slow3 find o1d when v(p2e)=0.55 fall=5

@@ -43,3 +43,11 @@ and the fix that was taken.
        of the count and adds switching events.
      - The timing logic of the bootstraps and comparators moved into the
        phase generator, made once a phase and shared.
+   * - In a netlist check before the first converter run, the flash
+       comparators' decision copies could never change.
+     - Their amplify input was tied to vss. The copy q is set through the
+       DAC enables, which are gated by the amplify input, so with it low
+       both enables stay off and q keeps its power-up state.
+     - The flash comparators take their strobe as the amplify input, so a
+       decision sets q while the latch is fired and q holds through the
+       latch's reset.

@@ -29,8 +29,9 @@ The last column names the row or run of this project that covers it.
      - The DAC zero level drives one half of Cs to refp and the other to refn.
        Input and feedback switches are bootstrapped. Switches at mid-rail that
        need not be fast are long-channel transmission gates.
-     - Row switch_resistance (switches bench) at every corner, ss -20 C among
-       them; settling and ota_loop rows at -20 C.
+     - Rows switch_boot_resistance, switch_sum_tau, switch_dac_tau,
+       switch_cmfb_tau and switch_comparator_tau (switches bench) at every
+       corner, ss -20 C among them; settling and ota_loop rows at -20 C.
    * - R2
      - major
      - At an input common mode of 0.55 V a four-input StrongARM's thresholds
@@ -98,7 +99,8 @@ The last column names the row or run of this project that covers it.
        DAC, which first drives the old reference.
      - DAC switches close only once the StrongARM has decided, break before
        make. The latch copy serves the logic only.
-     - Comparator bench at 0.1 mV overdrive (dac_delay_ns), every corner.
+     - Rows comparator_dac_wrong and comparator_q_hold (comparator bench at
+       0.1 mV overdrive, every corner); dac_delay_ns is printed.
    * - R10
      - minor
      - The bias may take 10 us after power-up, the CMFB many cycles, and a
@@ -109,3 +111,44 @@ The last column names the row or run of this project that covers it.
      - Correction logic's valid counter (Icarus test of the logic); the reset
        test and the converter run from a supply ramp are not built yet and
        stand in signoff/pending.
+
+2 Second review
+===============
+
+A second review of the plan found the two cases below. Both held for the
+plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - major
+     - The plan extracts ota1 and mdac1_sc as two leaves and joins them in a
+       schematic, so the summing-node and output wires between them are in
+       no netlist. 1 fF from an output wire to its summing node on each side
+       carries 0.25 fC at full residue onto Cf = 0.5 pF, which is 0.5 LSB at
+       the input against 0.20 LSB of budget for gain and ratio.
+     - The joined mdac1 is drawn and checked by LVS as one cell, and its whole
+       extraction is simulated in the settling, psrr and converter benches.
+       ota_loop keeps the two leaves and adds the extracted capacitance of the
+       joining wires.
+     - The stage-1 layout is not drawn yet. The rule stands in its pending
+       row (stage1_layout) until it is.
+   * - S2
+     - major
+     - The psrr bench ran matched halves at zero input, so a supply ripple
+       that moves both outputs alike cancels in the differential residue. A
+       10% imbalance between the halves would move the residue by 1.0 LSB
+       while the row read about 0 LSB.
+     - The psrr bench alternates samples at zero and near full-scale residue
+       (input 0 and +-0.49 V) and reports the largest shift. A project row
+       runs it on three fixed-seed mismatch samples, which reach the stage-1
+       and bias devices.
+     - Row psrr_mismatch (psrr bench, three samples) beside the locked psrr
+       row.
