@@ -16,6 +16,7 @@ all: check
 # ------------------------------------------------------------------------------
 converter: benches/ramp64.inc
 	$(SIGNOFF) sim signoff/roan.toml converter --corner $(CORNER)
+	@cat build/signoff/roan.sim.converter/spec/converter/$(CORNER)/codes.txt
 
 # one bench at one corner: make bench BENCH=ota_loop CORNER=ss
 bench:

@@ -58,6 +58,7 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 set wr_singlescale
 set wr_vecnames
 run
+rusage totcputime
 
 * power over the 64 samples (clk falling edges 4 to 68)
 meas tran idda avg i(VDDA) from=230n to=3430n

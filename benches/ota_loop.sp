@@ -74,24 +74,24 @@ Xl38 nc38 0 ibload
 * The summing nodes float in this phase; a 1 GH inductor to vcmi gives them
 * their reset level in DC and is open above a few Hz.
 .subckt amp outp outn sp sn refn vcmi vcmc vdda vss cs=18.2u ld=18.2u sw=20u ng=4 swd=6u cw=20f
-Xsfp    outn   vdda   bfp    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng}
+Xsfp    outn   vdda   bfp    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng} ad={0.19u*sw} as={0.29u*sw} pd={2*sw+ng*0.38u} ps={2*sw+ng*0.58u}
 Xcfp    sp     bfp    cap_cmim w={cs} l={cs}
-Xsfn    outp   vdda   bfn    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng}
+Xsfn    outp   vdda   bfn    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng} ad={0.19u*sw} as={0.29u*sw} pd={2*sw+ng*0.38u} ps={2*sw+ng*0.58u}
 Xcfn    sn     bfn    cap_cmim w={cs} l={cs}
-Xsdp    bsp    vdda   refn   vss  sg13_lv_nmos w={swd} l=0.13u ng=1
+Xsdp    bsp    vdda   refn   vss  sg13_lv_nmos w={swd} l=0.13u ng=1 ad={0.19u*swd} as={0.29u*swd} pd={2*swd+1*0.38u} ps={2*swd+1*0.58u}
 Xcsp    sp     bsp    cap_cmim w={cs} l={cs}
-Xsdn    bsn    vdda   refn   vss  sg13_lv_nmos w={swd} l=0.13u ng=1
+Xsdn    bsn    vdda   refn   vss  sg13_lv_nmos w={swd} l=0.13u ng=1 ad={0.19u*swd} as={0.29u*swd} pd={2*swd+1*0.38u} ps={2*swd+1*0.58u}
 Xcsn    sn     bsn    cap_cmim w={cs} l={cs}
 Cwsp    sp     vss    {cw}                                                     $ wire estimate
 Cwsn    sn     vss    {cw}                                                     $ wire estimate
 Lsp     sp     vcmi   1e9
 Lsn     sn     vcmi   1e9
-Xslp    outp   vdda   blp    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng}
+Xslp    outp   vdda   blp    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng} ad={0.19u*sw} as={0.29u*sw} pd={2*sw+ng*0.38u} ps={2*sw+ng*0.58u}
 Xclp    nlp    blp    cap_cmim w={ld} l={ld}
-Xsrp    nlp    vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1
-Xsln    outn   vdda   bln    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng}
+Xsrp    nlp    vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad={0.19u*4u} as={0.29u*4u} pd={2*4u+1*0.38u} ps={2*4u+1*0.58u}
+Xsln    outn   vdda   bln    vss  sg13_lv_nmos w={sw} l=0.3u ng={ng} ad={0.19u*sw} as={0.29u*sw} pd={2*sw+ng*0.38u} ps={2*sw+ng*0.58u}
 Xcln    nln    bln    cap_cmim w={ld} l={ld}
-Xsrn    nln    vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1
+Xsrn    nln    vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad={0.19u*4u} as={0.29u*4u} pd={2*4u+1*0.38u} ps={2*4u+1*0.58u}
 Xckp    vcmc   outp   cap_cmim w=3.6u l=3.6u
 Xckn    vcmc   outn   cap_cmim w=3.6u l=3.6u
 Cwop    outp   vss    10f                                                      $ wire estimate
@@ -101,8 +101,8 @@ Cwon    outn   vss    10f                                                      $
 * Idle phase: the summing nodes are reset to vcmi, Cs and Cf track the input,
 * and the outputs carry only their own CMFB and wiring.
 .subckt idle sp sn trk vcmi vdda vss cs=25.8u
-Xsrp    sp     vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1
-Xsrn    sn     vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1
+Xsrp    sp     vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad={0.19u*4u} as={0.29u*4u} pd={2*4u+1*0.38u} ps={2*4u+1*0.58u}
+Xsrn    sn     vdda   vcmi   vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad={0.19u*4u} as={0.29u*4u} pd={2*4u+1*0.38u} ps={2*4u+1*0.58u}
 Xctp    sp     trk    cap_cmim w={cs} l={cs}
 Xctn    sn     trk    cap_cmim w={cs} l={cs}
 .ends idle

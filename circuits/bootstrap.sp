@@ -31,7 +31,10 @@ Xbotg   bot  bg   vss  vss  sg13_lv_nmos w=8u  l=0.13u ng=4 ad=1.52p as=2.12p pd
 * top plate to the gate; wide so the gate follows the top plate down when
 * the bottom plate is grounded at turn-off
 Xtop    gate ctl  top  top  sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
-Xbotin  bot  gate in   vss  sg13_lv_nmos w=4u  l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* The bottom plate is grounded before the gate is pulled down, and in that
+* interval this device still shorts in to ground. It is narrow so that the
+* stage driving in barely moves.
+Xbotin  bot  gate in   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ctl follows the bottom plate while on, so the top device never sees more
 * than the boost across its gate. The weak on device slows the gate's rise,

@@ -51,3 +51,58 @@ and the fix that was taken.
      - The flash comparators take their strobe as the amplify input, so a
        decision sets q while the latch is fired and q holds through the
        latch's reset.
+   * - The first converter run with the slim cells needed 1284 s of CPU for
+       400 ns at tt (7177 accepted and 3184 rejected timepoints, 35208
+       Newton iterations), which is near 100 CPU-minutes for the whole ramp.
+     - At the sign-off's reltol of 1e-4 the truncation-error control takes
+       about 18 steps a nanosecond and rejects a third of them. Each Newton
+       iteration costs about 25 ms of device evaluation for the whole
+       converter.
+     - The converter deck alone runs at reltol 1e-3, trtol 20 and a 2 ns step
+       limit: 10035 iterations for the same 400 ns. Its stage-1 residues at
+       the end of amplify agree with the reltol 1e-4 run within 0.1 mV. The
+       settling and psrr benches, which resolve differences of 0.5 mV, keep
+       reltol 1e-4.
+   * - Stage-1 residues read at the falling edge of p2 were 5 mV short of
+       2 vin - D VR/2 in the first converter run.
+     - They were read too late. The output moves by up to 5 mV within the
+       last 0.3 ns before p2 crosses mid-rail, as the feedback switches turn
+       off. Read 0.3 ns earlier, after stage 2's sampling has ended (p2e
+       falling), the residues are within 0.25 mV of ideal.
+     - No circuit change. The settling and psrr benches read the residue
+       at p2e falling.
+   * - In the first whole-converter run at tt the codes were compressed at
+       both ends of the ramp (19.5 LSB at +-0.5 V), with steps of up to 4.7
+       LSB where stage 1 changed its decision. Stage 2's held residue was 9%
+       short at full-scale outputs, while its OTA inputs matched within
+       0.1 mV.
+     - At turn-off the bootstrap grounds the boost capacitor's bottom plate
+       (bg) before the cascoded pull-down (pg) lowers the gate, so for about
+       0.35 ns the bottom-plate device, its gate still at vdda, shorts its
+       input to ground. Stage 1's feedback bootstraps and stage 2's input
+       bootstraps hang on stage 1's outputs, which fell from 0.88 V to 0.04 V
+       while stage 2's input switches were still closed. Stage 2's floating
+       summing node followed its bottom plates down to -0.47 V and lost
+       charge through the junction of its summing switch.
+     - The bottom-plate device is 0.5 um wide instead of 4 um, which cuts its
+       current in that interval by eight. In the stage-1 plus stage-2
+       testbench (tt, -20 C) stage 2's summing nodes now stay above -0.06 V
+       and its residues match 2 vin - D VR/2 within 0.2 mV. The order of bg
+       and pg is kept, as it holds the cascoded pull-down within 1.32 V.
+       Turn-on of the boosted gate takes 1.7 ns at ss instead of 0.76 ns.
+   * - The operating point of an OTA with its switched-capacitor CMFB left
+       the control node vctl at an arbitrary level.
+     - A switched-capacitor loop has no DC path to its control node, so
+       the operating point has nothing to fix vctl.
+     - Two weak pairs compare outp and outn with vcm and feed vctl at most
+       0.1 uA (the keeper in ota1.sp and ota2.sp). They give vctl its level
+       in every static phase and remove the loop's level error over many
+       cycles.
+   * - With the narrow bottom-plate device the ramp converts within 0.59 LSB
+       at tt and ff, but at ss (1.14 V, -20 C) four samples from +0.119 to
+       +0.167 V are off by up to 85.8 LSB.
+     - Not found yet. The raw decisions show a stage deciding outside the
+       redundancy range, stage 7 at +0.119 V moving back to stage 2 at
+       +0.167 V, just above stage 1's upper threshold. tt and ff decide
+       those samples within range.
+     - Open. The ramp row stands in signoff/pending.

@@ -5,9 +5,9 @@ ROAN design review of the plan
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it
-and were given only the requirements and the plan. Each finding below was shown
-with a failing case and fixed in the plan before the first circuit was drawn.
+The plan was reviewed against the requirements before design work. Each
+finding below came with a failing case and was fixed in the plan before the
+first circuit was drawn.
 The last column names the row or run of this project that covers it.
 
 .. list-table::

@@ -23,11 +23,18 @@ areas and estimated wire loads. Nothing is drawn yet.
 
 ## 1 Results
 
-The table below gives each figure with the run that made it. All runs are on
-schematics (no layout is extracted yet). Rows that are not met are listed in
-signoff/pending with their reasons.
+The table below gives every row of the sign-off configuration with its worst
+figure over the runs of its bench. Each figure comes from `signoff run
+signoff/roan.toml` (`make check`) on this revision, on the schematic netlists
+with junction areas and estimated wire loads (no layout is extracted yet), at
+the corner and temperature named under Where. Rows that are not met are listed
+in signoff/pending with their reasons.
 
 RESULTS_TABLE
+
+The whole-converter run at tt takes CONV_CPU of CPU (CONV_DETAIL). The
+converter bench allows 90 minutes a run. The whole of `make check` took
+CI_TIME on an 8-core machine.
 
 ## 2 Use
 
