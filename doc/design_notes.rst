@@ -104,5 +104,9 @@ and the fix that was taken.
      - Not found yet. The raw decisions show a stage deciding outside the
        redundancy range, stage 7 at +0.119 V moving back to stage 2 at
        +0.167 V, just above stage 1's upper threshold. tt and ff decide
-       those samples within range.
+       those samples within range. A stage-1 plus stage-2 testbench at ss,
+       -20 C, 50% duty, with the same inputs from +0.119 to +0.199 V gives
+       the right stage-1 residues (-0.1659 V at +0.167 V) and stage-2
+       decisions, so the cause lies in what only the whole converter has:
+       the shared phase lines, taps and references, or the later stages.
      - Open. The ramp row stands in signoff/pending.

@@ -30,11 +30,59 @@ with junction areas and estimated wire loads (no layout is extracted yet), at
 the corner and temperature named under Where. Rows that are not met are listed
 in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Bench | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| function_typical | converter | at most 1.5 | 0.5948 | LSB | tt | met on the schematic |
+| ramp | converter | at most 1.5 | 85.834 | LSB | ss | missed on the schematic |
+| power | converter | at most 14 | 4.9413 | mW | tt | met on the schematic |
+| agreement | converter | at most 2 |  | LSB |  | not measured |
+| settling | settling | at most 0.25 | 0.0058368 | LSB | ff temp=85 | met on the schematic |
+| ota_gain | ota_loop | at least 72 | 73.714 | dB | ff temp=85 | met on the schematic |
+| ota_phase_margin | ota_loop | at least 60 | 76.744 | deg | ss temp=-20 | met on the schematic |
+| psrr | psrr | at most 0.5 | 0.0011583 | LSB | ss | met on the schematic |
+| ota2_phase_margin | ota_loop | at least 60 | 75.69 | deg | ss temp=85 | met on the schematic |
+| cm_phase_margin | ota_loop | at least 45 | 78.196 | deg | ff temp=85 | met on the schematic |
+| bias_startup | startup | at most 10 | 0.18335 | us | ss temp=85 | met on the schematic |
+| sndr | model | at least 55 |  | dB |  | not measured |
+| sndr_stretch | model | at least 58 |  | dB |  | not measured (stretch) |
+| rate_40msps | converter40 | at most 1.5 |  | LSB |  | not measured (stretch) |
+| logic_bench | logic_bench | at most 0 |  |  |  | not measured |
+| logic_reset | logic_reset | at most 0 |  |  |  | not measured |
+| logic_setup_slack | logic_flow | at least 0 |  | ns |  | not measured |
+| logic_hold_slack | logic_flow | at least 0 |  | ns |  | not measured |
+| logic_route | logic_flow | at most 0 |  |  |  | not measured |
+| ota_loop_bw | ota_loop | at least 90 | 112.53 | MHz | ss temp=-20 | met on the schematic |
+| ota2_loop_bw | ota_loop | at least 90 | 99.567 | MHz | ss temp=-20 | met on the schematic |
+| ota2_gain | ota_loop | at least 72 | 73.095 | dB | ss temp=85 | met on the schematic |
+| ota3_phase_margin | ota_loop | at least 60 | 77.599 | deg | ss temp=-20 | met on the schematic |
+| ota_gain_margin | ota_loop | at least 6 | 4.152 | dB | ff temp=-20 | missed on the schematic |
+| ota1_cm_level | ota_loop | at least -10, at most 10 | 4.2926 | mV | ss temp=85 | met on the schematic |
+| ota2_cm_level | ota_loop | at least -10, at most 10 | 3.0173 | mV | ff temp=85 | met on the schematic |
+| settling_mismatch | settling | at most 0.25 | 0.023142 | LSB | tt sample 3 | met on the schematic |
+| psrr_mismatch | psrr | at most 0.5 | 0.006656 | LSB | tt sample 3 | met on the schematic |
+| comparator_threshold | comparator | at most 50 | 5.1875 | mV | ss | met on the schematic |
+| comparator_undecided | comparator | at most 0 | 0 |  | tt | met on the schematic |
+| comparator_decision | comparator | at most 0.5 | 0.65477 | ns | ss | missed on the schematic |
+| comparator_dac_wrong | comparator | at most 100 | 4.7086 | mV | tt | met on the schematic |
+| comparator_q_hold | comparator | at most 0 | 0 |  | tt | met on the schematic |
+| switch_boot_resistance | switches | at most 200 | 72.032 | ohm | ss | met on the schematic |
+| switch_sum_tau | switches | at most 0.3 | 0.40925 | ns | ss | missed on the schematic |
+| switch_dac_tau | switches | at most 0.3 | 0.17052 | ns | ss | met on the schematic |
+| switch_cmfb_tau | switches | at most 0.3 | 1.1776 | ns | ss | missed on the schematic |
+| switch_comparator_tau | switches | at most 0.3 | 0.23696 | ns | ss | met on the schematic |
+| bootstrap_stress | stress | at most 1.32 | 1.3087 | V | ff | met on the schematic |
+| phase_gap_min | phasegen | at least 0.5 | 0.67572 | ns | ff | met on the schematic |
+| phase_gap_max | phasegen | at most 1.5 | 1.1192 | ns | ss | met on the schematic |
+| phase_early_min | phasegen | at least 0.3 | 0.36175 | ns | ff | met on the schematic |
+| phase_early_max | phasegen | at most 0.6 | 0.48304 | ns | ss | met on the schematic |
 
-The whole-converter run at tt takes CONV_CPU of CPU (CONV_DETAIL). The
-converter bench allows 90 minutes a run. The whole of `make check` took
-CI_TIME on an 8-core machine.
+The phasegen rows were measured by the same bench and corners in a run of the
+phase generator rows alone, after the full run had stopped on a configuration
+error in them (their deck uses vddd only, which the rows now state). The
+whole-converter run at tt takes about 50 CPU-minutes of ngspice time (49
+minutes of user time at tt before the last bootstrap change, about 53 minutes
+of process time in the full run of this revision). The converter bench allows
+90 minutes a run. The full `make check` took 82 minutes on an 8-core machine.
 
 ## 2 Use
 
