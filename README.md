@@ -25,7 +25,8 @@ areas and estimated wire loads. Nothing is drawn yet.
 
 The table below gives every row of the sign-off configuration with its worst
 figure over the runs of its bench. Each figure comes from `signoff run
-signoff/roan.toml` (`make check`) on this revision, on the schematic netlists
+signoff/roan.toml` (`make check`) on revision fa971cc, which differs from this
+one only in the phase generator rows' stated reason and the documents, on the schematic netlists
 with junction areas and estimated wire loads (no layout is extracted yet), at
 the corner and temperature named under Where. Rows that are not met are listed
 in signoff/pending with their reasons.
