@@ -47,10 +47,10 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 + i(VDDA) i(VDDD) i(VVCM)
 
 * 4 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic.
-* The whole converter runs at reltol 1e-3 and trtol 20, not the sign-off's
-* 1e-4, because at 1e-4 it needs 2.5 times the Newton iterations (about 100
-* CPU-minutes a corner). Over 400 ns the stage-1 residues at the end of
-* amplify agree within 0.1 mV between the two.
+* The whole converter runs at reltol 1e-3, trtol 20 and a 2 ns step limit,
+* not the sign-off's reltol 1e-4, because at 1e-4 it needs 3.5 times the
+* Newton iterations (about 100 CPU-minutes a corner). Over 400 ns the
+* stage-1 residues at the end of amplify agree within 0.1 mV between the two.
 .options reltol=1e-3 trtol=20
 .tran 0.1n 3.7u 0 2n
 
@@ -58,7 +58,6 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
 
 * power over the 64 samples (clk falling edges 4 to 68)
 meas tran idda avg i(VDDA) from=230n to=3430n
