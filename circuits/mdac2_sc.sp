@@ -5,7 +5,7 @@
 * sump goes to the OTA's inverting input (the one of outp), sumn to the other.
 
 .subckt mdac2_sc vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
-+ lup lupb ldn ldnb hup hupb hdn hdnb vdda vss
++ lup lupb ldn ldnb hup hupb hdn hdnb gip gin gfp gfn vdda vss
 
 * ------------------------------------------------------------------------------
 * input switches, bootstrapped (one gate generator drives Cf's, Csa's, Csb's)
