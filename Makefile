@@ -26,6 +26,16 @@ benches/ramp64.inc: benches/gen_ramp.py
 	$(PYTHON) benches/gen_ramp.py --out $@
 
 # ------------------------------------------------------------------------------
+# drawn stage 1: build/layout/mdac1_core.gds and mdac1.gds from the script
+# ------------------------------------------------------------------------------
+.PHONY: layout
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/mdac1.py --out build/layout
+
+# ------------------------------------------------------------------------------
 # tests: own tests, then sign-off of every configuration, then the open items
 # ------------------------------------------------------------------------------
 check: test signoff pending

@@ -2,7 +2,7 @@
 * bootstrap.sp - bootstrapped NMOS sampling switch
 * ==============================================================================
 
-.subckt bootstrap in out gate on bg pg vdda vss
+.subckt bootstrap_devices in out gate on bg pg top bot ctl mid vdda vss
 
 * ------------------------------------------------------------------------------
 * switch device
@@ -53,10 +53,14 @@ Xcasc   gate vdda mid  vss  sg13_lv_nmos w=4u  l=0.13u ng=2 ad=0.76p as=1.36p pd
 Xpd     mid  pg   vss  vss  sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmidup  mid  pg   vdda vdda sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+.ends bootstrap_devices
+
 * ------------------------------------------------------------------------------
-* wire estimates
+* schematic view with wire estimates
 * ------------------------------------------------------------------------------
+* The drawn stage 1 uses bootstrap_devices, whose wires come from its extraction.
+.subckt bootstrap in out gate on bg pg vdda vss
+Xdev    in   out  gate on   bg   pg   top  bot  ctl  mid  vdda vss  bootstrap_devices
 Cw_gate gate vss 10f
 Cw_top  top  vss 5f
-
 .ends bootstrap

@@ -7,17 +7,17 @@
 * so the zero level is one half on each reference.
 * sump goes to the OTA's inverting input (the one of outp), sumn to the other.
 
-.subckt mdac1_sc vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
-+ lup lupb ldn ldnb hup hupb hdn hdnb gip gin gfp gfn vdda vss
+.subckt mdac1_sc_devices vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++ lup lupb ldn ldnb hup hupb hdn hdnb gip gin gfp gfn bfp bfn bap bbp ban bbn topip topin topfp topfn vdda vss
 
 * ------------------------------------------------------------------------------
 * input switches, bootstrapped (one gate generator drives Cf's, Csa's, Csb's)
 * ------------------------------------------------------------------------------
 * extra devices: the bootstrap's own switch size, on its gate node
-XBIP vinp bfp gip ps bgs pgs vdda vss bootstrap
+XBIP vinp bfp gip ps bgs pgs topip botip ctlip midip vdda vss bootstrap_devices
 XMIAP vinp gip bap vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
 XMIBP vinp gip bbp vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
-XBIN vinn bfn gin ps bgs pgs vdda vss bootstrap
+XBIN vinn bfn gin ps bgs pgs topin botin ctlin midin vdda vss bootstrap_devices
 XMIAN vinn gin ban vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
 XMIBN vinn gin bbn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
 
@@ -31,8 +31,8 @@ XMSN sumn pse vcmi vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u
 * ------------------------------------------------------------------------------
 * feedback switches, bootstrapped from the OTA output
 * ------------------------------------------------------------------------------
-XBFP outp bfp gfp pa bga pga vdda vss bootstrap
-XBFN outn bfn gfn pa bga pga vdda vss bootstrap
+XBFP outp bfp gfp pa bga pga topfp botfp ctlfp midfp vdda vss bootstrap_devices
+XBFN outn bfn gfn pa bga pga topfn botfn ctlfn midfn vdda vss bootstrap_devices
 
 * ------------------------------------------------------------------------------
 * DAC switches, to refp (PMOS) and refn (NMOS) only
@@ -69,9 +69,17 @@ XCAN2 sumn ban cap_cmim w=9.08u l=9.08u
 XCBN1 sumn bbn cap_cmim w=9.08u l=9.08u
 XCBN2 sumn bbn cap_cmim w=9.08u l=9.08u
 
+.ends mdac1_sc_devices
+
 * ------------------------------------------------------------------------------
-* wire and bottom-plate estimates
+* schematic view with wire and bottom-plate estimates
 * ------------------------------------------------------------------------------
+* The drawn stage 1 uses mdac1_sc_devices, whose wires come from its extraction.
+.subckt mdac1_sc vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++ lup lupb ldn ldnb hup hupb hdn hdnb gip gin gfp gfn vdda vss
+Xdev vinp vinn sump sumn outp outn refp refn vcmi ps bgs pgs pse pa bga pga
++    lup lupb ldn ldnb hup hupb hdn hdnb gip gin gfp gfn bfp bfn bap bbp ban bbn topip topin topfp topfn
++    vdda vss mdac1_sc_devices
 * summing nodes: Metal2 to the OTA inputs
 CWSP sump vss 10f
 CWSN sumn vss 10f
@@ -82,5 +90,15 @@ CWAP bap vss 15f
 CWBP bbp vss 15f
 CWAN ban vss 15f
 CWBN bbn vss 15f
+
+* bootstraps: boosted gate and boost capacitor top plate
+CWGIP gip vss 10f
+CWGIN gin vss 10f
+CWGFP gfp vss 10f
+CWGFN gfn vss 10f
+CWTOPIP topip vss 5f
+CWTOPIN topin vss 5f
+CWTOPFP topfp vss 5f
+CWTOPFN topfn vss 5f
 
 .ends mdac1_sc

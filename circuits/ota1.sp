@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * core: bias, folded cascode, second stage, idle shorts
 * ------------------------------------------------------------------------------
-.subckt ota1_core inp inn outp outn vctl vref pi pib ibias vdda vss
+.subckt ota1_core_devices inp inn outp outn vctl vref pi pib ibias x1 x2 vdda vss
 
 * reference diode, drain held at the folding-node level
 Xmbn     nr    ibias vss   vss  sg13_lv_nmos w=9u l=3u ng=1    ad=3.06p as=3.06p pd=18.68u ps=18.68u             $ unit sink, 10 uA, density of mb1/mb2
@@ -67,6 +67,11 @@ Xmxs     x1    pi    x2    vss  sg13_lv_nmos w=4u l=0.5u ng=1  ad=1.36p as=1.36p
 Xmosn    outp  pi    outn  vss  sg13_lv_nmos w=4u l=0.5u ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u               $ transmission gate at 0.6 V
 Xmosp    outp  pib   outn  vdda sg13_lv_pmos w=8u l=0.5u ng=1  ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
+.ends ota1_core_devices
+
+* schematic view with wire estimates; the drawn stage 1 uses ota1_core_devices
+.subckt ota1_core inp inn outp outn vctl vref pi pib ibias vdda vss
+Xdev     inp   inn   outp  outn vctl vref pi pib ibias x1 x2 vdda vss ota1_core_devices
 Cwo1     outp  vss   10f                                                                                         $ wire estimate
 Cwo2     outn  vss   10f                                                                                         $ wire estimate
 Cwx1     x1    vss   5f                                                                                          $ wire estimate
