@@ -253,7 +253,9 @@ PMOS_ISLANDS = [
               "m2p1", "m2p2", "mosp", "so1p", "sv1p", "so2p", "sv2p",
               "mkp1", "mkp1o", "mkp2", "mkp2o"]),
 ]
-CAP_ORDER = ["cbip", "cbin", "cbfp", "cbfn", "cr1", "cr2", "cg1", "cg2", "cs1", "cs2", "cc1", "cc2"]
+# capacitor columns, each stacked from the channel upwards
+CAP_COLUMNS = [["cbip", "cbin"], ["cbfp", "cbfn"], ["cc1", "cc2"], ["cs1", "cr1", "cr2", "cs2"],
+               ["cg1", "cg2"]]
 
 # ------------------------------------------------------------------------------
 # rules and pitches (um)
@@ -267,6 +269,8 @@ ELEMENT_GAP = 0.8
 TIE_SPACING = 40
 ISLAND_GAP = 5
 CAP_GAP = 2.5
+CAP_STACK_GAP = 4.0
+CAP_LEAD_STEP = 0.9
 UNIT_PITCH_X = 11
 UNIT_PITCH_Y = 14
 
@@ -535,10 +539,8 @@ def build_nmos(canvas, kit):
     return row
 
 
-def build_pmos(canvas, kit, x_start):
-    row = Row(canvas, kit, +1)
-    row.x = x_start
-    for bulk, items in PMOS_ISLANDS:
+def build_pmos(canvas, kit, row, islands):
+    for bulk, items in islands:
         row.ties = []
         island_start = row.x
         far_before, row.far = row.far, 0.0
@@ -562,7 +564,6 @@ def build_pmos(canvas, kit, x_start):
         canvas.box("NWell", island_start - 0.6, -0.6, island_end + 0.6, tap_bottom + 1.3)
         row.far = max(far_before, tap_bottom + 1.3)
         row.x = island_end + ISLAND_GAP
-    return row
 
 
 # ------------------------------------------------------------------------------
@@ -580,21 +581,28 @@ def top_plate_exit(canvas, xc, y_mim):
 
 
 def build_caps(canvas, kit, x_start, y_mim):
+    # Caps higher in a column take their leads down under the ones below, so
+    # every cap of a column has its own pair of lead positions.
     drops = []
     x = x_start
-    for name in CAP_ORDER:
-        entry = [e for e in CAPACITORS if e[0] == name][0]
-        _, key, top, bottom = entry
-        side = CAPS[key]
-        cell = kit.cell("cmim", w=f"{side:g}u", l=f"{side:g}u")
-        xm = x + 0.6
-        canvas.place(cell, xm, y_mim)
-        xc = xm + side / 2
-        drops.append((xc, top_plate_exit(canvas, xc, y_mim), top, 0.21))
-        xb = xm + 0.6
-        canvas.square("Via4", xb, y_mim - 0.35, 0.095)
-        drops.append((xb, y_mim - 0.35, bottom, 0.21))
-        x = xm + side + 0.6 + CAP_GAP
+    for column in CAP_COLUMNS:
+        y = y_mim
+        width = 0
+        for k, name in enumerate(column):
+            _, key, top, bottom = [e for e in CAPACITORS if e[0] == name][0]
+            side = CAPS[key]
+            cell = kit.cell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+            xm = x + 0.6
+            canvas.place(cell, xm, y)
+            xc = xm + side / 2 + k * CAP_LEAD_STEP
+            xb = xm + 0.6 + k * CAP_LEAD_STEP
+            assert xc + 0.82 <= xm + side - 0.13 and xb + 0.6 < xc
+            drops.append((xc, top_plate_exit(canvas, xc, y), top, 0.21))
+            canvas.square("Via4", xb, y - 0.35, 0.095)
+            drops.append((xb, y - 0.35, bottom, 0.21))
+            y += side + CAP_STACK_GAP
+            width = max(width, side)
+        x += width + 1.2 + CAP_GAP
     return drops, x
 
 
@@ -686,7 +694,8 @@ def build_array(canvas, kit, x_start, y_mim):
 # ------------------------------------------------------------------------------
 # channel: one Metal3 track per net between the rows
 # ------------------------------------------------------------------------------
-TOP_TRACKS = ["sumn", "sump"]
+# The summing nodes sit at the top of the channel between quiet supply tracks.
+TOP_TRACKS = ["vdda", "sumn", "vss", "sump"]
 BOTTOM_TRACKS = ["outp", "oap", "oan", "outn"]
 
 
@@ -717,8 +726,12 @@ def build(db, layout, kit):
     nmos = build_nmos(Canvas(db, layout, lower), kit)
     upper_canvas = Canvas(db, layout, upper)
     array_drops, x = build_array(upper_canvas, kit, 0.0, 2.5)
-    cap_drops, x = build_caps(upper_canvas, kit, x, 2.5)
-    pmos = build_pmos(upper_canvas, kit, x)
+    pmos = Row(upper_canvas, kit, +1)
+    pmos.x = x
+    build_pmos(upper_canvas, kit, pmos, PMOS_ISLANDS[:1])
+    cap_drops, x = build_caps(upper_canvas, kit, pmos.x, 2.5)
+    pmos.x = x + ISLAND_GAP
+    build_pmos(upper_canvas, kit, pmos, PMOS_ISLANDS[1:])
 
     below = [(x, y, net, 0.21) for x, y, net in nmos.drops]
     above = array_drops + cap_drops + [(x, y, net, 0.21) for x, y, net in pmos.drops]
