@@ -110,3 +110,31 @@ and the fix that was taken.
        decisions, so the cause lies in what only the whole converter has:
        the shared phase lines, taps and references, or the later stages.
      - Open. The ramp row stands in signoff/pending.
+
+1.2 Drawn stage 1
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first DRC run of the drawn stage 1 gave 22 Metal1 and 8 Metal3
+       minimum-area errors (M1.d, M3.d).
+     - The Via1 landing on a source or drain strip of a narrow finger (0.15
+       to 0.5 um) leaves less than 0.09 um2 of Metal1, and a net with leads
+       at one place only gets a Metal3 track of 0.3 by 0.3 um.
+     - Every strip landing carries 0.3 um more Metal1 towards the channel,
+       and every track is at least 0.6 um long.
+   * - The first extraction of mdac1 held 61.6 fF between the summing nodes
+       and 8.7 fF from sumn to the CMFB mirror node vcp (0.03 fF from sump),
+       on 128 fF of wiring on each summing node.
+     - The sump and sumn tracks ran side by side over the whole channel, from
+       the array at one end to the input pair at the other, and sumn lay
+       next to a packed track of vcp.
+     - The input pair is placed next to the array, the other capacitors are
+       stacked in columns, and the summing-node tracks run between vdda and
+       vss tracks. The extraction now holds 10.5 fF between them, none to
+       vcp, and 80 fF of wiring on each.

@@ -1,0 +1,214 @@
+==========================
+ROAN drawn stage-1 MDAC
+==========================
+
+1 Design
+========
+
+Stage 1 (ota1 with its CMFB, the four bootstraps, the input, summing-node and
+DAC switches and the 16-unit capacitor array) is drawn by one klayout.db script
+from the kit's PCells (SG13_dev nmos, pmos, cmim, ptap1, ntap1). The script
+places the devices and draws the wires it needs. It holds every device size in
+one table at its top, next to the netlist that it draws, and writes two cells
+from the same drawing:
+
+- mdac1_core is the whole stage with the loop open at the OTA's output pins
+  (oap, oan), ahead of the output wires (outp, outn). The boosted gates of the
+  input and feedback switches (gip, gin, gfp, gfn) are ports.
+- mdac1 is the same drawing plus two Metal2 straps that join oap to outp and
+  oan to outn.
+
+``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds.
+The GDS is not kept in the repository.
+
+.. figure:: mdac1_layout.png
+
+   mdac1, drawn layers only: capacitor array at the left, input pair, capacitor
+   columns and PMOS islands above the Metal3 channel, NMOS row below it. The
+   plot is drawn by mdac1_layout.py in this folder from build/layout/mdac1.gds.
+
+2 Floor plan
+============
+
+The NMOS devices stand in one row below a horizontal routing channel and the
+PMOS devices in one row above it. Every net has one Metal3 track in the
+channel. Each source and drain strip reaches its track by its own lead (Metal2
+from below, Metal4 from above), so the multi-finger devices are joined by the
+tracks and not inside the device. Gate fingers are contacted on the side away
+from the channel, on one Metal1 line per gate net, and each line has its own
+lead beside its device. A ptap1 strip runs under the whole NMOS row. Each PMOS
+bulk net (vdda, the tail of the input pair and the top plates of the four boost
+capacitors) has its own n-well island with an ntap1 strip.
+
+The matched devices are drawn as common finger arrays:
+
+- mi1 and mi2 (input pair): two-finger units in ABBA order, 20 units, with one
+  dummy finger at each end tied to tail.
+- mb1 and mb2 (folded-cascode sinks): two-finger units in ABBA order, 14 units,
+  with one dummy finger at each end tied to vss.
+- mm1 and mm2 (CMFB part of the cascode tops): drains of the two devices
+  alternate between common-source strips, 10 fingers, no dummies.
+
+Dummy fingers have every terminal on one net, so LVS drops them and the
+extraction keeps them. The summing nodes run on the top two signal tracks of
+the channel, each between supply tracks (vdda, sumn, vss, sump from the bottom).
+The OTA and output tracks (outp, oap, oan, outn) are the four lowest tracks, at
+the opposite edge of the channel.
+
+3 Capacitor array
+=================
+
+The 16 units of 0.125 pF (9.08 um square cap_cmim) sit in a 4 by 4 core inside
+a ring of 20 dummy units, at a pitch of 11 um across and 14 um along the
+columns. Cf and both halves of Cs of each side share one centroid at the centre
+of the core. The rows are listed below from the channel upwards (F is Cf, A and
+B the two halves of Cs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15
+
+   * - Row
+     - Top plate
+     - Column 1
+     - Column 2
+     - Column 3
+     - Column 4
+   * - 1
+     - sump
+     - F (bfp)
+     - A (bap)
+     - B (bbp)
+     - F (bfp)
+   * - 2
+     - sumn
+     - A (ban)
+     - F (bfn)
+     - F (bfn)
+     - B (bbn)
+   * - 3
+     - sumn
+     - B (bbn)
+     - F (bfn)
+     - F (bfn)
+     - A (ban)
+   * - 4
+     - sump
+     - F (bfp)
+     - B (bbp)
+     - A (bap)
+     - F (bfp)
+
+Every core unit has the same TopMetal1 stub to a strap in the gap next to its
+row (below for rows 1 and 2, above for rows 3 and 4). The sump straps leave the
+array on the left and the sumn straps on the right, where each pair is joined
+and taken down to Metal4. Every core column carries the same four Metal4 leads
+under its bottom plates (its three bottom-plate nets and vss), and each unit
+lands on its own lead with two Via4. A dummy joins its top plate to its bottom
+plate on its outer side and lands on the vss lead of its column.
+
+The other capacitors stand in columns between the input pair and the PMOS
+islands: the boost capacitors (27 um) in two columns of two, Cc (23.04 um) in
+one column, the CMFB sense and refresh capacitors (8.11 um) in one column of
+four and the two 9.95 um CMFB capacitors in one column. Every capacitor has its
+own pair of Metal4 leads, which pass under the capacitors below it.
+
+4 Results
+=========
+
+The figures below come from ``signoff run signoff/mdac1.toml`` on the GDS of
+``make layout`` (DRC in the kit's KLayout deck, LVS and capacitance-only
+extraction by Magic and netgen).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Item
+     - mdac1_core
+     - mdac1
+   * - Size
+     - 491.0 x 123.1 um
+     - 491.0 x 123.1 um
+   * - Area (signoff figure)
+     - 60422 um2
+     - 60422 um2
+   * - DRC errors
+     - 0
+     - 0
+   * - LVS
+     - match
+     - match
+   * - Extracted wiring capacitance
+     - 3263 fF
+     - 3172 fF
+   * - Wiring capacitance of sump, sumn
+     - 79.7, 80.7 fF
+     - 79.7, 80.7 fF
+   * - sump to sumn
+     - 10.5 fF
+     - 10.5 fF
+   * - Output wire to summing node, each pair
+     - none extracted
+     - none extracted
+
+Magic writes every coupling capacitance here (cthresh 0), and the extraction
+holds none between oap, oan, outp or outn and either summing node. The largest
+asymmetry at the summing nodes is their coupling to the tail of the input pair
+(sumn 10.8 fF, sump 8.5 fF), which comes from the order of the gate lines of
+the input pair.
+
+The configuration's own row holds the output common mode of the extracted
+mdac1 in the sample phase against vcm (bench mdac1_idle, an operating point
+with the outputs shorted by the idle switches and loaded by 0.5 pF each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - Output common mode against vcm
+     - 2.79 mV
+     - 2.59 mV
+     - 3.29 mV
+
+The limit is 10 mV either way. A planted fault (tests/faults) moves one unit
+of the top row onto the wrong bottom plate, and LVS of both cells fails on it.
+
+5 Schematic views
+=================
+
+LVS compares the drawing with device-only subcircuits, which hold no ideal
+element. The schematic simulations keep their wire estimates in wrappers with
+the old names and ports, so the benches and the stages that stay schematic see
+no change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - File
+     - Device-only subcircuit
+     - Wrapper with wire estimates
+   * - bootstrap.sp
+     - bootstrap_devices (top, bot, ctl, mid as ports)
+     - bootstrap
+   * - ota1.sp
+     - ota1_core_devices (x1, x2 as ports), ota1_cmfb
+     - ota1_core, ota1
+   * - mdac1_sc.sp
+     - mdac1_sc_devices (bottom plates and boost tops as ports)
+     - mdac1_sc
+   * - mdac1_core.sp
+     - mdac1_core, from the three above
+     -
+   * - mdac1.sp
+     - mdac1, from mdac1_core
+     -
+
+mdac1_core.sp and mdac1.sp include their children's files. A change of a
+device size must be made in the schematic file and in the script's size table
+together, and LVS fails until both agree.
