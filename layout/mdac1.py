@@ -696,7 +696,10 @@ def build_array(canvas, kit, x_start, y_mim):
 # ------------------------------------------------------------------------------
 # The summing nodes sit at the top of the channel between quiet supply tracks.
 TOP_TRACKS = ["vdda", "sumn", "vss", "sump"]
-BOTTOM_TRACKS = ["outp", "oap", "oan", "outn"]
+# The output tracks lie between two vss shields, so that both sides see the
+# same neighbours whether the loop is closed or not.
+BOTTOM_TRACKS = ["shield_low", "outp", "oap", "oan", "outn", "shield_high"]
+SHIELDS = {"shield_low": "vss", "shield_high": "vss"}
 
 
 def assign_tracks(spans):
@@ -747,6 +750,12 @@ def build(db, layout, kit):
         spans[net] = (min(x1, x), max(x2, x))
     for net, side in (("outp", "p"), ("oap", "p"), ("oan", "n"), ("outn", "n")):
         spans[net] = (spans[net][0], straps[side])
+
+    # shields start left of every lead, where a Metal2 jumper joins them to their net
+    jumper = min(d[0] for d in below + above) - 1.5
+    for shield, net in SHIELDS.items():
+        spans[shield] = (jumper, straps["n"])
+        spans[net] = (jumper, spans[net][1])
     index, count = assign_tracks(spans)
     track_y = {net: 1.2 + i * TRACK_PITCH for net, i in index.items()}
     upper_y = 1.2 + count * TRACK_PITCH + 0.9
@@ -758,6 +767,11 @@ def build(db, layout, kit):
         y = track_y[net]
         x2 = max(x2, x1 + 0.3)
         c.box("Metal3", x1 - 0.15, y - TRACK_WIDTH / 2, x2 + 0.15, y + TRACK_WIDTH / 2)
+    for shield, net in SHIELDS.items():
+        y1, y2 = sorted((track_y[shield], track_y[net]))
+        c.box("Metal2", jumper - 0.105, y1 - 0.145, jumper + 0.105, y2 + 0.145)
+        c.square("Via2", jumper, y1, 0.095)
+        c.square("Via2", jumper, y2, 0.095)
     for x, y, net, width in below:
         c.box("Metal2", x - width / 2, y - 0.145, x + width / 2, track_y[net] + 0.145)
         c.square("Via2", x, track_y[net], 0.095)
