@@ -215,11 +215,12 @@ CAPACITORS = [
 ] + [("cb" + b[0], "cb", "top" + b[0], "bot" + b[0]) for b in BOOTSTRAPS]
 
 # common-centroid array: rows bottom to top, F = Cf, A and B = halves of Cs
+# Every core column holds one Cf and one Cs unit of each side.
 ARRAY_ROWS = [
-    ("sump", "FABF"),
-    ("sumn", "AFFB"),
-    ("sumn", "BFFA"),
-    ("sump", "FBAF"),
+    ("sump", "FAFB"),
+    ("sumn", "BFAF"),
+    ("sumn", "FAFB"),
+    ("sump", "BFAF"),
 ]
 ARRAY_PLATES = {
     ("sump", "F"): "bfp", ("sump", "A"): "bap", ("sump", "B"): "bbp",
@@ -273,6 +274,7 @@ CAP_STACK_GAP = 4.0
 CAP_LEAD_STEP = 0.9
 UNIT_PITCH_X = 11
 UNIT_PITCH_Y = 14
+ARRAY_LEADS = [1.0, 2.6, 4.54, 6.48, 8.08]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -627,8 +629,15 @@ def build_array(canvas, kit, x_start, y_mim):
             nets = ["vss"]
             xs = [mim_x[col] + unit / 2]
         else:
-            nets = list(dict.fromkeys(plate[row, col] for row in range(1, 5))) + ["vss"]
-            xs = [mim_x[col] + 1.0 + i * 2.2 for i in range(len(nets))]
+            # Cf and Cs leads of one side lie mirrored about the unit's
+            # centre, under the top-plate stubs, so both see the same stubs.
+            role = {}
+            for row in range(1, 5):
+                side = ARRAY_ROWS[row - 1][0]
+                kind = "F" if plate[row, col] in ("bfp", "bfn") else "S"
+                role[side, kind] = plate[row, col]
+            nets = [role["sump", "F"], role["sumn", "F"], "vss", role["sumn", "S"], role["sump", "S"]]
+            xs = [mim_x[col] + offset for offset in ARRAY_LEADS]
         for net, x in zip(nets, xs):
             tracks[col, net] = x
             top_y = mim_y[5] + unit - 1.0
