@@ -234,29 +234,33 @@ PORTS_CLOSED = [p for p in PORTS_CORE if p not in ("oap", "oan")]
 # ------------------------------------------------------------------------------
 # placement: device rows left to right, groups drawn as one finger array
 # ------------------------------------------------------------------------------
-# Strings name single devices; tuples name interdigitated pairs.
-NMOS_ROW = [
-    "msp", "msn", "miap", "mibp", "mian", "mibn", "mdapn", "mdbpn", "mdann", "mdbnn",
-    *[d + s for s in ("ip", "in", "fp", "fn")
-      for d in ("sw", "botg", "botin", "ctlon", "ctlbt", "casc", "pd")],
-    ("mb1", "mb2"), "mcn1", "mcn2", "mbn", "mrc", "mbp0", "mnb2", "mnp2", "mbp", "mbpc",
-    "mnrc", "mnr", "mc", "mcc", "mxs", "m2n1", "m2n2", "mosn",
-    "sa1", "sr1", "so1n", "sv1n", "sa2", "sr2", "so2n", "sv2n",
-    "mka", "mkb", "mka1", "mka2", "mkb1", "mkb2", "mkn3", "mkn3o",
+# Each block has its NMOS row below the channel and its PMOS islands and
+# capacitors above, both starting at one x. Strings name single devices,
+# tuples interdigitated pairs; ("caps", columns) stacks capacitors upwards.
+BOOT_NMOS = ("sw", "botg", "botin", "ctlon", "ctlbt", "casc", "pd")
+BLOCKS = [
+    ("bootstraps",
+     [d + s for s in ("ip", "in", "fp", "fn") for d in BOOT_NMOS],
+     [("caps", [["cbip", "cbin"], ["cbfp", "cbfn"]]),
+      *[("top" + s, ["chg" + s, "top" + s]) for s in ("ip", "in", "fp", "fn")],
+      ("vdda", [d + s for s in ("ip", "in", "fp", "fn") for d in ("ctloff", "midup")])]),
+    ("switches",
+     ["miap", "mibp", "mian", "mibn", "msp", "msn", "mdapn", "mdbpn", "mdann", "mdbnn"],
+     [("vdda", ["mdapp", "mdbpp", "mdanp", "mdbnp"]),
+      ("array",)]),
+    ("ota",
+     [("mb1", "mb2"), "mcn1", "mcn2", "mxs", "m2n1", "m2n2", "mosn",
+      "mbn", "mrc", "mbp0", "mnb2", "mnp2", "mbp", "mbpc", "mnrc", "mnr", "mc", "mcc"],
+     [("tail", [("mi1", "mi2")]),
+      ("caps", [["cc1", "cc2"]]),
+      ("vdda", ["mtail", "mt1", "mt2", ("mm1", "mm2"), "mcp1", "mcp2", "m2p1", "m2p2", "mosp",
+                "mpd0", "mpn2", "mpb2", "mpd", "mpdc", "mpr", "mprc", "mcd", "mcdc"])]),
+    ("cmfb",
+     ["so1n", "sv1n", "sa1", "sr1", "so2n", "sv2n", "sa2", "sr2",
+      "mka", "mkb", "mka1", "mka2", "mkb1", "mkb2", "mkn3", "mkn3o"],
+     [("vdda", ["so1p", "sv1p", "so2p", "sv2p", "mkp1", "mkp1o", "mkp2", "mkp2o"]),
+      ("caps", [["cs1", "cr1", "cr2", "cs2"], ["cg1", "cg2"]])]),
 ]
-PMOS_ISLANDS = [
-    ("tail", [("mi1", "mi2")]),
-    *[("top" + s, ["chg" + s, "top" + s]) for s in ("ip", "in", "fp", "fn")],
-    ("vdda", ["mdapp", "mdbpp", "mdanp", "mdbnp",
-              *[d + s for s in ("ip", "in", "fp", "fn") for d in ("ctloff", "midup")],
-              "mtail", "mpd0", "mpn2", "mpb2", "mpd", "mpdc", "mpr", "mprc",
-              "mt1", "mt2", ("mm1", "mm2"), "mcp1", "mcp2", "mcd", "mcdc",
-              "m2p1", "m2p2", "mosp", "so1p", "sv1p", "so2p", "sv2p",
-              "mkp1", "mkp1o", "mkp2", "mkp2o"]),
-]
-# capacitor columns, each stacked from the channel upwards
-CAP_COLUMNS = [["cbip", "cbin"], ["cbfp", "cbfn"], ["cc1", "cc2"], ["cs1", "cr1", "cr2", "cs2"],
-               ["cg1", "cg2"]]
 
 # ------------------------------------------------------------------------------
 # rules and pitches (um)
@@ -519,26 +523,25 @@ class Row:
         self.drops.append((x, via_y, net))
 
 
-def build_nmos(canvas, kit):
-    row = Row(canvas, kit, -1)
-    row.ties = []
-    since = TIE_SPACING
-    for item in NMOS_ROW:
-        if since >= TIE_SPACING:
+def place_nmos(row, items):
+    for item in items:
+        if row.since >= TIE_SPACING:
             row.tie("vss")
-            since = 0
+            row.since = 0
         start = row.x
         array = make_array(item)
         assert array["bulk"] == "vss"
         row.array(array)
-        since += row.x - start
+        row.since += row.x - start
+
+
+def finish_nmos(canvas, kit, row):
     row.tie("vss")
     tap_top = -(row.far + 0.8)
     tap = kit.cell("ptap1", w=f"{snap(row.x):g}u", l="1u")
     canvas.place(tap, 0, tap_top - 1.0)
     for x, net in row.ties:
         row.finish_tie(x, net, tap_top - 0.5)
-    return row
 
 
 def build_pmos(canvas, kit, row, islands):
@@ -582,12 +585,12 @@ def top_plate_exit(canvas, xc, y_mim):
     return y
 
 
-def build_caps(canvas, kit, x_start, y_mim):
+def build_caps(canvas, kit, x_start, y_mim, columns):
     # Caps higher in a column take their leads down under the ones below, so
     # every cap of a column has its own pair of lead positions.
     drops = []
     x = x_start
-    for column in CAP_COLUMNS:
+    for column in columns:
         y = y_mim
         width = 0
         for k, name in enumerate(column):
@@ -705,10 +708,12 @@ def build_array(canvas, kit, x_start, y_mim):
 # ------------------------------------------------------------------------------
 # The summing nodes sit at the top of the channel between quiet supply tracks.
 TOP_TRACKS = ["vdda", "sumn", "vss", "sump"]
-# The output tracks lie between two vss shields, so that both sides see the
-# same neighbours whether the loop is closed or not.
-BOTTOM_TRACKS = ["shield_low", "outp", "oap", "oan", "outn", "shield_high"]
-SHIELDS = {"shield_low": "vss", "shield_high": "vss"}
+# Each output wire and its OTA pin share one track, split by the gap that
+# mdac1 closes, and vss shields lie on both sides of each.
+BOTTOM_TRACKS = ["shield_low", "outp", "shield_mid", "outn", "shield_high"]
+SHARED_TRACKS = {"oap": "outp", "oan": "outn"}
+SHIELDS = {"shield_low": "vss", "shield_mid": "vss", "shield_high": "vss"}
+STRAP_GAP = 1.2
 
 
 def assign_tracks(spans):
@@ -722,7 +727,10 @@ def assign_tracks(spans):
         else:
             rows.append([net])
     order = [[n] for n in BOTTOM_TRACKS] + rows + [[n] for n in TOP_TRACKS]
-    return {net: i for i, row in enumerate(order) for net in row}, len(order)
+    index = {net: i for i, row in enumerate(order) for net in row}
+    for pin, wire in SHARED_TRACKS.items():
+        index[pin] = index[wire]
+    return index, len(order)
 
 
 def check_spacing(drops, minimum, what):
@@ -735,35 +743,47 @@ def build(db, layout, kit):
     lower = layout.create_cell("mdac1_nmos")
     upper = layout.create_cell("mdac1_upper")
     body = layout.create_cell("mdac1_body")
-    nmos = build_nmos(Canvas(db, layout, lower), kit)
-    upper_canvas = Canvas(db, layout, upper)
-    array_drops, x = build_array(upper_canvas, kit, 0.0, 2.5)
-    pmos = Row(upper_canvas, kit, +1)
-    pmos.x = x
-    build_pmos(upper_canvas, kit, pmos, PMOS_ISLANDS[:1])
-    cap_drops, x = build_caps(upper_canvas, kit, pmos.x, 2.5)
-    pmos.x = x + ISLAND_GAP
-    build_pmos(upper_canvas, kit, pmos, PMOS_ISLANDS[1:])
+    lower_canvas, upper_canvas = Canvas(db, layout, lower), Canvas(db, layout, upper)
+    nmos, pmos = Row(lower_canvas, kit, -1), Row(upper_canvas, kit, +1)
+    nmos.ties, nmos.since = [], TIE_SPACING
+    cap_drops = []
+    for _, nmos_items, upper_items in BLOCKS:
+        nmos.x = pmos.x = max(nmos.x, pmos.x)
+        place_nmos(nmos, nmos_items)
+        for part in upper_items:
+            if part[0] == "array":
+                drops, pmos.x = build_array(upper_canvas, kit, pmos.x, 2.5)
+            elif part[0] == "caps":
+                drops, pmos.x = build_caps(upper_canvas, kit, pmos.x, 2.5, part[1])
+            else:
+                build_pmos(upper_canvas, kit, pmos, [part])
+                continue
+            cap_drops += drops
+    finish_nmos(lower_canvas, kit, nmos)
+    array_drops = []
 
     below = [(x, y, net, 0.21) for x, y, net in nmos.drops]
     above = array_drops + cap_drops + [(x, y, net, 0.21) for x, y, net in pmos.drops]
     check_spacing([(d[0], d[3]) for d in below], 0.21, "Metal2 drops")
     check_spacing([(d[0], d[3]) for d in above], 0.21, "Metal4 drops")
 
-    # tracks reach the closing straps at the right end
-    right = max(d[0] for d in below + above) + 2.0
-    straps = {"p": right, "n": right + 1.5}
     spans = {}
     for x, _, net, _ in below + above:
         x1, x2 = spans.get(net, (x, x))
         spans[net] = (min(x1, x), max(x2, x))
-    for net, side in (("outp", "p"), ("oap", "p"), ("oan", "n"), ("outn", "n")):
-        spans[net] = (spans[net][0], straps[side])
+
+    # the output wire ends short of its OTA pin, and the strap of mdac1 fills the gap
+    straps = {}
+    for pin, wire in SHARED_TRACKS.items():
+        assert spans[wire][1] + STRAP_GAP < spans[pin][0], (wire, pin)
+        spans[wire] = (spans[wire][0], spans[pin][0] - STRAP_GAP)
+        straps[pin] = (spans[wire][1], spans[pin][0])
 
     # shields start left of every lead, where a Metal2 jumper joins them to their net
     jumper = min(d[0] for d in below + above) - 1.5
+    right = max(spans[n][1] for n in list(SHARED_TRACKS) + list(SHARED_TRACKS.values()))
     for shield, net in SHIELDS.items():
-        spans[shield] = (jumper, straps["n"])
+        spans[shield] = (jumper, right)
         spans[net] = (jumper, spans[net][1])
     index, count = assign_tracks(spans)
     track_y = {net: 1.2 + i * TRACK_PITCH for net, i in index.items()}
@@ -776,11 +796,10 @@ def build(db, layout, kit):
         y = track_y[net]
         x2 = max(x2, x1 + 0.3)
         c.box("Metal3", x1 - 0.15, y - TRACK_WIDTH / 2, x2 + 0.15, y + TRACK_WIDTH / 2)
-    for shield, net in SHIELDS.items():
-        y1, y2 = sorted((track_y[shield], track_y[net]))
-        c.box("Metal2", jumper - 0.105, y1 - 0.145, jumper + 0.105, y2 + 0.145)
-        c.square("Via2", jumper, y1, 0.095)
-        c.square("Via2", jumper, y2, 0.095)
+    ys = sorted(track_y[n] for n in list(SHIELDS) + ["vss"])
+    c.box("Metal2", jumper - 0.105, ys[0] - 0.145, jumper + 0.105, ys[-1] + 0.145)
+    for y in ys:
+        c.square("Via2", jumper, y, 0.095)
     for x, y, net, width in below:
         c.box("Metal2", x - width / 2, y - 0.145, x + width / 2, track_y[net] + 0.145)
         c.square("Via2", x, track_y[net], 0.095)
@@ -820,12 +839,9 @@ def main():
 
     core, _ = labelled(db, layout, plan, "mdac1_core", PORTS_CORE)
     closed, c = labelled(db, layout, plan, "mdac1", PORTS_CLOSED)
-    for side, (first, second) in (("p", ("outp", "oap")), ("n", ("oan", "outn"))):
-        x = plan["straps"][side]
-        y1, y2 = plan["track_y"][first], plan["track_y"][second]
-        c.box("Metal2", x - 0.105, y1 - 0.145, x + 0.105, y2 + 0.145)
-        c.square("Via2", x, y1, 0.095)
-        c.square("Via2", x, y2, 0.095)
+    for pin, (x1, x2) in plan["straps"].items():
+        y = plan["track_y"][pin]
+        c.box("Metal3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
 
     for top in (core, closed):
         options = db.SaveLayoutOptions()
