@@ -30,15 +30,29 @@ The GDS is not kept in the repository.
 2 Floor plan
 ============
 
-The NMOS devices stand in one row below a horizontal routing channel and the
-PMOS devices in one row above it. Every net has one Metal3 track in the
-channel. Each source and drain strip reaches its track by its own lead (Metal2
-from below, Metal4 from above), so the multi-finger devices are joined by the
-tracks and not inside the device. Gate fingers are contacted on the side away
-from the channel, on one Metal1 line per gate net, and each line has its own
-lead beside its device. A ptap1 strip runs under the whole NMOS row. Each PMOS
-bulk net (vdda, the tail of the input pair and the top plates of the four boost
-capacitors) has its own n-well island with an ntap1 strip.
+The NMOS devices stand in one row below a horizontal routing channel, and the
+PMOS devices and the capacitors stand above it. The stage is laid out in four
+blocks from left to right (bootstraps, input switches with the capacitor
+array, OTA, CMFB), and the NMOS and PMOS parts of a block start at one x, so
+most nets stay within their block.
+
+Every net has one Metal3 track in the channel. Each source and drain strip
+reaches its track by its own lead (Metal2 from below, Metal4 from above), so
+the fingers of a device are joined by the tracks and not inside the device.
+Gate fingers are contacted on the side away from the channel, on one Metal1
+line per gate net, and each line has its own lead beside its device. A ptap1
+strip runs under the whole NMOS row. Each PMOS bulk net (vdda, the tail of the
+input pair and the top plates of the four boost capacitors) has its own n-well
+islands with an ntap1 strip.
+
+The tracks are ordered as follows, from the NMOS row upwards:
+
+- vss shield, outp and oap, vss shield, outn and oan, vss shield. Each output
+  wire and its OTA pin share one track and are split by a 1.2 um gap, which
+  the strap of mdac1 fills with Metal3. The three shields are joined to vss
+  at the left end of the channel.
+- the other nets, packed by their extent.
+- vdda, sumn, vss, sump.
 
 The matched devices are drawn as common finger arrays:
 
@@ -50,10 +64,7 @@ The matched devices are drawn as common finger arrays:
   alternate between common-source strips, 10 fingers, no dummies.
 
 Dummy fingers have every terminal on one net, so LVS drops them and the
-extraction keeps them. The summing nodes run on the top two signal tracks of
-the channel, each between supply tracks (vdda, sumn, vss, sump from the bottom).
-The OTA and output tracks (outp, oap, oan, outn) are the four lowest tracks, at
-the opposite edge of the channel.
+extraction keeps them.
 
 3 Capacitor array
 =================
@@ -61,8 +72,9 @@ the opposite edge of the channel.
 The 16 units of 0.125 pF (9.08 um square cap_cmim) sit in a 4 by 4 core inside
 a ring of 20 dummy units, at a pitch of 11 um across and 14 um along the
 columns. Cf and both halves of Cs of each side share one centroid at the centre
-of the core. The rows are listed below from the channel upwards (F is Cf, A and
-B the two halves of Cs).
+of the core, and every core column holds one Cf and one Cs unit of each side.
+The rows are listed below from the channel upwards (F is Cf, A and B the two
+halves of Cs).
 
 .. list-table::
    :header-rows: 1
@@ -78,40 +90,42 @@ B the two halves of Cs).
      - sump
      - F (bfp)
      - A (bap)
-     - B (bbp)
      - F (bfp)
+     - B (bbp)
    * - 2
      - sumn
+     - B (bbn)
+     - F (bfn)
      - A (ban)
      - F (bfn)
-     - F (bfn)
-     - B (bbn)
    * - 3
      - sumn
-     - B (bbn)
-     - F (bfn)
      - F (bfn)
      - A (ban)
+     - F (bfn)
+     - B (bbn)
    * - 4
      - sump
-     - F (bfp)
      - B (bbp)
+     - F (bfp)
      - A (bap)
      - F (bfp)
 
 Every core unit has the same TopMetal1 stub to a strap in the gap next to its
 row (below for rows 1 and 2, above for rows 3 and 4). The sump straps leave the
 array on the left and the sumn straps on the right, where each pair is joined
-and taken down to Metal4. Every core column carries the same four Metal4 leads
-under its bottom plates (its three bottom-plate nets and vss), and each unit
-lands on its own lead with two Via4. A dummy joins its top plate to its bottom
-plate on its outer side and lands on the vss lead of its column.
+and taken down to Metal4. Every core column carries five Metal4 leads under its
+bottom plates, and each unit lands on its own lead with two Via4. The Cf and Cs
+leads of one side lie mirrored about the centre of the column, where the vss
+lead runs under the stubs, so that Cf and Cs see the same stubs. A dummy joins
+its top plate to its bottom plate on its outer side and lands on the vss lead
+of its column.
 
-The other capacitors stand in columns between the input pair and the PMOS
-islands: the boost capacitors (27 um) in two columns of two, Cc (23.04 um) in
-one column, the CMFB sense and refresh capacitors (8.11 um) in one column of
-four and the two 9.95 um CMFB capacitors in one column. Every capacitor has its
-own pair of Metal4 leads, which pass under the capacitors below it.
+The other capacitors stand in columns of their block: the boost capacitors
+(27 um) in two columns of two, Cc (23.04 um) in one column beside the input
+pair, the CMFB sense and refresh capacitors (8.11 um) in one column of four and
+the two 9.95 um CMFB capacitors in one column. Every capacitor has its own pair
+of Metal4 leads, which pass under the capacitors below it.
 
 4 Results
 =========
