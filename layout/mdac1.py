@@ -271,6 +271,10 @@ TRACK_WIDTH = 0.3
 GATE_PITCH = 0.55
 FIRST_GATE = 0.75
 ELEMENT_GAP = 0.8
+BUS_LEVELS = 3
+BUS_FIRST = 0.6
+BUS_PITCH = 0.55
+BUS_SPACE = BUS_FIRST + BUS_LEVELS * BUS_PITCH + 0.3
 TIE_SPACING = 40
 ISLAND_GAP = 5
 CAP_GAP = 2.5
@@ -455,13 +459,11 @@ class Row:
         self.extent = []
 
     def pad(self, x, y):
-        # channel side of a strip: Via1 on a Metal1 landing, then up to Metal4 above the channel
-        c = self.canvas
-        c.via1(x, y)
+        # Via1 on a Metal1 landing, and above the channel on up to Metal4
         if self.sign > 0:
-            for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
-                c.box(metal, x - 0.105, y - 0.145, x + 0.105, y + 0.555)
-                c.square(via, x, y, 0.095)
+            self.stack(x, y)
+        else:
+            self.canvas.via1(x, y)
 
     def array(self, array):
         c, sign = self.canvas, self.sign
@@ -469,26 +471,40 @@ class Row:
         cell, g = self.kit.mos(array["kind"], array["length"], array["finger"], fingers)
         x0 = self.x - g["left"]
         if sign > 0:
-            y0 = -g["bottom"]
-            c.place(cell, x0, y0)
+            y0 = BUS_SPACE - g["bottom"]
             edge, far = g["bottom"] + y0, g["top"] + y0
         else:
-            y0 = -g["top"]
-            c.place(cell, x0, y0)
+            y0 = -BUS_SPACE - g["top"]
             edge, far = g["top"] + y0, g["bottom"] + y0
-        via_y = edge + sign * 0.145
-        for x, net in zip(g["strips"], array["strips"]):
-            self.pad(x0 + x, via_y)
-            # short strips of narrow fingers need more Metal1 for its minimum area
-            c.box("Metal1", x0 + x - 0.105, via_y, x0 + x + 0.105, via_y - sign * 0.3)
-            self.drops.append((x0 + x, via_y, net))
-
-        # gate lines beyond the far edge, one per gate net
-        nets = list(dict.fromkeys(array["gates"]))
+        c.place(cell, x0, y0)
         right = g["right"] + x0
-        line_y = {net: far + sign * (FIRST_GATE + k * GATE_PITCH) for k, net in enumerate(nets)}
-        drop_x = {net: right + 0.45 + k * GATE_PITCH for k, net in enumerate(nets)}
+
+        # Strips of one net meet on a Metal2 bus beside the device, and each
+        # bus has one lead to the channel; the bus nearest the channel ends first.
+        nets = bus_order(array)
+        assert len(nets) <= BUS_LEVELS, array["names"]
+        level = {net: k for k, net in enumerate(nets)}
+        bus_y = {net: sign * (BUS_FIRST + k * BUS_PITCH) for net, k in level.items()}
+        bus_x = {net: right + 0.45 + k * GATE_PITCH for net, k in level.items()}
         first = {}
+        for x, net in zip(g["strips"], array["strips"]):
+            x, y = x0 + x, bus_y[net]
+            # from inside the strip, which stops short of a dogbone's edge
+            c.box("Metal1", x - 0.08, edge + sign * 0.2, x + 0.08, y)
+            c.via1(x, y)
+            first.setdefault(net, x)
+        for net in nets:
+            x, y = bus_x[net], bus_y[net]
+            c.box("Metal2", first[net] - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            if sign > 0:
+                self.stack(x, y, from_metal2=True)
+            self.drops.append((x, y, net))
+
+        # gate lines beyond the far edge, one per gate net, with leads past the buses
+        gate_nets = list(dict.fromkeys(array["gates"]))
+        line_y = {net: far + sign * (FIRST_GATE + k * GATE_PITCH) for k, net in enumerate(gate_nets)}
+        drop_x = {net: right + 0.45 + (len(nets) + k) * GATE_PITCH for k, net in enumerate(gate_nets)}
+        contact = {}
         for (gx1, gx2, gy1, gy2), net in zip(g["gates"], array["gates"]):
             gx1, gx2 = gx1 + x0, gx2 + x0
             end = (gy2 if sign > 0 else gy1) + y0
@@ -498,16 +514,26 @@ class Row:
             half = max(0.15, (gx2 - gx1) / 2)
             c.box("GatPoly", xc - half, y - 0.15, xc + half, y + 0.15)
             c.square("Cont", xc, y, 0.08)
-            first.setdefault(net, xc)
-        for net in nets:
+            contact.setdefault(net, xc)
+        for net in gate_nets:
             y = line_y[net]
-            c.box("Metal1", first[net] - 0.13, y - 0.13, drop_x[net] + 0.105, y + 0.13)
+            c.box("Metal1", contact[net] - 0.13, y - 0.13, drop_x[net] + 0.105, y + 0.13)
             self.pad(drop_x[net], y)
             self.drops.append((drop_x[net], y, net))
-        self.far = max(self.far, abs(line_y[nets[-1]]) + 0.15)
+        self.far = max(self.far, abs(line_y[gate_nets[-1]]) + 0.15)
         start = self.x
-        self.x = drop_x[nets[-1]] + 0.105 + ELEMENT_GAP
+        self.x = drop_x[gate_nets[-1]] + 0.105 + ELEMENT_GAP
         self.extent.append((start, self.x - ELEMENT_GAP, array))
+
+    def stack(self, x, y, from_metal2=False):
+        # Metal2 (or Metal1) up to Metal4, with minimum-area landings
+        c = self.canvas
+        if not from_metal2:
+            c.via1(x, y)
+            c.box("Metal2", x - 0.105, y - 0.145, x + 0.105, y + 0.555)
+        c.square("Via2", x, y, 0.095)
+        c.box("Metal3", x - 0.105, y - 0.145, x + 0.105, y + 0.555)
+        c.square("Via3", x, y, 0.095)
 
     def tie(self, net):
         # a Metal1 riser from the tap strip, placed in its own slot of the row
@@ -521,6 +547,16 @@ class Row:
         c.box("Metal1", x - 0.13, via_y, x + 0.13, tap_y)
         self.pad(x, via_y)
         self.drops.append((x, via_y, net))
+
+
+def bus_order(array):
+    # a pair's common source runs between its two drains
+    nets = list(dict.fromkeys(array["strips"]))
+    if len(array["names"]) == 2 and len(nets) == 3:
+        source = device(array["names"][0])[5]
+        drains = [n for n in nets if n != source]
+        return [drains[0], source, drains[1]]
+    return nets
 
 
 def place_nmos(row, items):
@@ -566,7 +602,7 @@ def build_pmos(canvas, kit, row, islands):
         canvas.place(tap, island_start, tap_bottom)
         for x, net in row.ties:
             row.finish_tie(x, net, tap_bottom + 0.5)
-        canvas.box("NWell", island_start - 0.6, -0.6, island_end + 0.6, tap_bottom + 1.3)
+        canvas.box("NWell", island_start - 0.6, BUS_SPACE - 0.6, island_end + 0.6, tap_bottom + 1.3)
         row.far = max(far_before, tap_bottom + 1.3)
         row.x = island_end + ISLAND_GAP
 
