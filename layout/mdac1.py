@@ -266,14 +266,14 @@ BLOCKS = [
 # rules and pitches (um)
 # ------------------------------------------------------------------------------
 GRID = 0.005
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.3
 GATE_PITCH = 0.55
 FIRST_GATE = 0.75
 ELEMENT_GAP = 0.8
 BUS_LEVELS = 3
 BUS_FIRST = 0.6
-BUS_PITCH = 0.55
+BUS_PITCH = 1.0
 BUS_SPACE = BUS_FIRST + BUS_LEVELS * BUS_PITCH + 0.3
 TIE_SPACING = 40
 ISLAND_GAP = 5
