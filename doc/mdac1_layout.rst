@@ -18,8 +18,11 @@ from the same drawing:
 - mdac1 is the same drawing plus two Metal2 straps that join oap to outp and
   oan to outn.
 
-``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds.
-The GDS is not kept in the repository.
+``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds,
+extracts both cells (capacitance only) with ``signoff extract`` and writes
+build/extracted/mdac1.merged.spice and mdac1_core.merged.spice, in which the
+fingers of each device are joined into one multi-finger device. The GDS and the
+netlists are not kept in the repository.
 
 .. figure:: mdac1_layout.png
 
@@ -36,11 +39,13 @@ blocks from left to right (bootstraps, input switches with the capacitor
 array, OTA, CMFB), and the NMOS and PMOS parts of a block start at one x, so
 most nets stay within their block.
 
-Every net has one Metal3 track in the channel. Each source and drain strip
-reaches its track by its own lead (Metal2 from below, Metal4 from above), so
-the fingers of a device are joined by the tracks and not inside the device.
-Gate fingers are contacted on the side away from the channel, on one Metal1
-line per gate net, and each line has its own lead beside its device. A ptap1
+Every net has one Metal3 track in the channel, at a pitch of 1.2 um. The
+source and drain strips of a device meet on one Metal2 bus per net between the
+device and the channel (three levels at a pitch of 1.0 um), and each bus has
+one lead to its track beside the device (Metal2 from below, Metal4 from above).
+The bus nearest the channel ends first, so that no lead crosses a bus of its
+own layer. Gate fingers are contacted on the side away from the channel, on one
+Metal1 line per gate net, and each line has its own lead beside the buses. A ptap1
 strip runs under the whole NMOS row. Each PMOS bulk net (vdda, the tail of the
 input pair and the top plates of the four boost capacitors) has its own n-well
 islands with an ntap1 strip.

@@ -502,6 +502,11 @@ class Row:
 
         # gate lines beyond the far edge, one per gate net, with leads past the buses
         gate_nets = list(dict.fromkeys(array["gates"]))
+        if len(array["names"]) == 2 and len(gate_nets) == 3:
+            # the dummies' line runs between the two gate lines of a pair
+            dummy = array["gates"][0]
+            pair = [n for n in gate_nets if n != dummy]
+            gate_nets = [pair[0], dummy, pair[1]]
         line_y = {net: far + sign * (FIRST_GATE + k * GATE_PITCH) for k, net in enumerate(gate_nets)}
         drop_x = {net: right + 0.45 + (len(nets) + k) * GATE_PITCH for k, net in enumerate(gate_nets)}
         contact = {}
