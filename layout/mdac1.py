@@ -232,7 +232,7 @@ PORTS_CORE = ("vinp vinn outp outn oap oan refp refn vcm vcmi ibias ps psb pse b
 PORTS_CLOSED = [p for p in PORTS_CORE if p not in ("oap", "oan")]
 
 # ------------------------------------------------------------------------------
-# placement: device rows left to right, groups drawn as one finger array
+# placement: blocks from left to right
 # ------------------------------------------------------------------------------
 # Each block has its NMOS row below the channel and its PMOS islands and
 # capacitors above, both starting at one x. Strings name single devices,
@@ -265,30 +265,30 @@ BLOCKS = [
 # ------------------------------------------------------------------------------
 # rules and pitches (um)
 # ------------------------------------------------------------------------------
-GRID = 0.005
-TRACK_PITCH = 1.2
-TRACK_WIDTH = 0.3
-GATE_PITCH = 0.55
-FIRST_GATE = 0.75
-ELEMENT_GAP = 0.8
-BUS_LEVELS = 3
-BUS_FIRST = 0.6
-BUS_PITCH = 1.0
-BUS_SPACE = BUS_FIRST + BUS_LEVELS * BUS_PITCH + 0.3
-TIE_SPACING = 40
-ISLAND_GAP = 5
-CAP_GAP = 2.5
+GRID          = 0.005
+TRACK_PITCH   = 1.2
+TRACK_WIDTH   = 0.3
+GATE_PITCH    = 0.55
+FIRST_GATE    = 0.75
+ELEMENT_GAP   = 0.8
+BUS_LEVELS    = 3
+BUS_FIRST     = 0.6
+BUS_PITCH     = 1.0
+BUS_SPACE     = BUS_FIRST + BUS_LEVELS * BUS_PITCH + 0.3
+TIE_SPACING   = 40
+ISLAND_GAP    = 5
+CAP_GAP       = 2.5
 CAP_STACK_GAP = 4.0
 CAP_LEAD_STEP = 0.9
-UNIT_PITCH_X = 11
-UNIT_PITCH_Y = 14
-ARRAY_LEADS = [1.0, 2.6, 4.54, 6.48, 8.08]
+UNIT_PITCH_X  = 11
+UNIT_PITCH_Y  = 14
+ARRAY_LEADS   = [1.0, 2.6, 4.54, 6.48, 8.08]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.label": (30, 25), "Metal4.label": (50, 25),
+    "NWell": (31, 0), "Metal3.label": (30, 25),
 }
 
 
@@ -317,15 +317,11 @@ class Canvas:
         self.square("Via1", x, y, 0.095)
         self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
 
-    def via_up(self, lower, x, y):
-        # Via2 or Via3 with a minimum-area landing on the lower metal
-        self.square({"Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}[lower], x, y, 0.095)
-
     def text(self, name, label, x, y):
         self.cell.shapes(self.layer[name]).insert(self.db.DText(label, self.db.DTrans(snap(x), snap(y))))
 
-    def place(self, child, x, y, mirror=False):
-        trans = self.db.DCplxTrans(1, 0, mirror, snap(x), snap(y))
+    def place(self, child, x, y):
+        trans = self.db.DCplxTrans(1, 0, False, snap(x), snap(y))
         self.cell.insert(self.db.DCellInstArray(child.cell_index(), trans))
 
 
@@ -347,7 +343,7 @@ def single_array(name):
                 strips=strips, bulk=bulk, names=[name])
 
 
-def pair_array(first, second, dummies=True):
+def pair_array(first, second):
     # Two-finger units share a drain in the middle and sources at their sides,
     # ordered ABBA so that both devices have one centroid.
     a, b = device(first), device(second)
@@ -360,10 +356,10 @@ def pair_array(first, second, dummies=True):
         entry = a if unit == "A" else b
         gates += [entry[4], entry[4]]
         strips += [entry[3], source]
-    if dummies:
-        # dummies are tied to the source on every terminal, so LVS drops them
-        gates = [source] + gates + [source]
-        strips = [source] + strips + [source]
+
+    # dummies are tied to the source on every terminal, so LVS drops them
+    gates = [source] + gates + [source]
+    strips = [source] + strips + [source]
     return dict(kind=a[2], length=length, finger=width / fingers, gates=gates, strips=strips,
                 bulk=bulk, names=[first, second])
 
@@ -448,15 +444,14 @@ class Kit:
 # device rows
 # ------------------------------------------------------------------------------
 class Row:
-    """One device row on one side of the channel. Local y = 0 is the active
-    edge that faces the channel; 'sign' is +1 when the row grows upwards."""
+    """One device row on one side of the channel. Local y = 0 faces the
+    channel, and sign is +1 when the row grows upwards."""
 
     def __init__(self, canvas, kit, sign):
         self.canvas, self.kit, self.sign = canvas, kit, sign
         self.x = 0.0
         self.drops = []
         self.far = 0.0
-        self.extent = []
 
     def pad(self, x, y):
         # Via1 on a Metal1 landing, and above the channel on up to Metal4
@@ -526,9 +521,7 @@ class Row:
             self.pad(drop_x[net], y)
             self.drops.append((drop_x[net], y, net))
         self.far = max(self.far, abs(line_y[gate_nets[-1]]) + 0.15)
-        start = self.x
         self.x = drop_x[gate_nets[-1]] + 0.105 + ELEMENT_GAP
-        self.extent.append((start, self.x - ELEMENT_GAP, array))
 
     def stack(self, x, y, from_metal2=False):
         # Metal2 (or Metal1) up to Metal4, with minimum-area landings
