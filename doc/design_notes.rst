@@ -126,15 +126,45 @@ and the fix that was taken.
      - The Via1 landing on a source or drain strip of a narrow finger (0.15
        to 0.5 um) leaves less than 0.09 um2 of Metal1, and a net with leads
        at one place only gets a Metal3 track of 0.3 by 0.3 um.
-     - Every strip landing carries 0.3 um more Metal1 towards the channel,
-       and every track is at least 0.6 um long.
+     - Strips are extended to their bus, which gives every landing enough
+       Metal1, and every track is at least 0.6 um long.
    * - The first extraction of mdac1 held 61.6 fF between the summing nodes
        and 8.7 fF from sumn to the CMFB mirror node vcp (0.03 fF from sump),
        on 128 fF of wiring on each summing node.
      - The sump and sumn tracks ran side by side over the whole channel, from
        the array at one end to the input pair at the other, and sumn lay
        next to a packed track of vcp.
-     - The input pair is placed next to the array, the other capacitors are
-       stacked in columns, and the summing-node tracks run between vdda and
-       vss tracks. The extraction now holds 10.5 fF between them, none to
-       vcp, and 80 fF of wiring on each.
+     - The input pair is placed next to the array and the summing-node
+       tracks run between vdda and vss tracks. The gate line of the input
+       pair's dummies runs between the two summing-node gate lines.
+   * - In the settling testbench at tt, 27 C, with the first extraction of
+       mdac1 in place of the schematic, the residue error was 0.554 LSB
+       against 0.25 LSB (19 CPU-minutes for the run).
+     - Wiring that the schematic's estimates do not hold: 128 fF on each
+       summing node, 139 fF on each folding node f1 and f2 (where the
+       schematic has none), 140 to 175 fF on the output wires, and one
+       source or drain lead per finger running in parallel through the
+       channel.
+     - The stage is laid out in blocks whose NMOS and PMOS parts share one
+       x, each net has one bus beside its device and one lead to the
+       channel, and the tracks are at a 1.2 um pitch. The output wire and
+       the OTA pin share one track between vss shields. See the next row
+       for the figures.
+   * - The residue error of the settling testbench does not fall steadily
+       with the wiring: 0.155 LSB after the floor plan in blocks, 0.240 LSB
+       with the buses and the wider pitch, which lowered every wiring
+       capacitance again (tt, 27 C, extracted mdac1).
+     - The stage-1 loop rings, and the error at the sampling instant
+       depends on the phase of the ringing. The gain margin of the
+       schematic is 6.1 dB at tt, with the resonance of Cc and the cascode
+       node, and the extraction adds 69 to 73 fF of wiring to that node.
+     - Open. The damping of ota1 must be set on the extracted netlist. The
+       layout keeps the folding nodes f1 and f2 short and symmetric.
+   * - The settling testbench took 19 CPU-minutes on the extracted mdac1
+       against about 8.5 on the schematic.
+     - Magic extracts every finger as its own device, 387 in all against
+       122 in the schematic.
+     - make layout joins the fingers of each device in the extracted
+       netlist (124 devices), and both configurations simulate that
+       netlist. The output common-mode row gives the same figure to five
+       digits on either netlist.

@@ -135,9 +135,9 @@ of Metal4 leads, which pass under the capacitors below it.
 4 Results
 =========
 
-The figures below come from ``signoff run signoff/mdac1.toml`` on the GDS of
-``make layout`` (DRC in the kit's KLayout deck, LVS and capacitance-only
-extraction by Magic and netgen).
+The figures below come from ``signoff run signoff/mdac1.toml`` on the output
+of ``make layout`` (DRC in the kit's KLayout deck, LVS and capacitance-only
+extraction by Magic and netgen, couplings read from the joined netlists).
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +147,11 @@ extraction by Magic and netgen).
      - mdac1_core
      - mdac1
    * - Size
-     - 491.0 x 123.1 um
-     - 491.0 x 123.1 um
+     - 568.6 x 139.0 um
+     - 568.6 x 139.0 um
    * - Area (signoff figure)
-     - 60422 um2
-     - 60422 um2
+     - 79018 um2
+     - 79018 um2
    * - DRC errors
      - 0
      - 0
@@ -159,23 +159,36 @@ extraction by Magic and netgen).
      - match
      - match
    * - Extracted wiring capacitance
-     - 3263 fF
-     - 3172 fF
+     - 2427.0 fF
+     - 2427.2 fF
    * - Wiring capacitance of sump, sumn
-     - 79.7, 80.7 fF
-     - 79.7, 80.7 fF
+     - 73.2, 66.5 fF
+     - 73.2, 66.5 fF
    * - sump to sumn
-     - 10.5 fF
-     - 10.5 fF
-   * - Output wire to summing node, each pair
-     - none extracted
-     - none extracted
+     - 6.2 fF
+     - 6.2 fF
+   * - Wiring capacitance of the outputs
+     - outp 31.6, oap 101.8, outn 29.0, oan 102.4 fF
+     - outp 133.4, outn 131.5 fF
+   * - Output to its own summing node (outp to sump, outn to sumn)
+     - 0.022, 0.022 fF (oap to sump 0.024 fF)
+     - 0.046, 0.022 fF
+   * - Output to the other summing node (outp to sumn, outn to sump)
+     - 0.022, 0.022 fF
+     - 0.024, 0.022 fF
+   * - Wiring capacitance of the folding nodes f1, f2
+     - 69.1, 73.3 fF
+     - 69.1, 73.3 fF
+   * - Wiring capacitance of x1, x2
+     - 29.5, 26.7 fF
+     - 29.5, 26.7 fF
 
-Magic writes every coupling capacitance here (cthresh 0), and the extraction
-holds none between oap, oan, outp or outn and either summing node. The largest
-asymmetry at the summing nodes is their coupling to the tail of the input pair
-(sumn 10.8 fF, sump 8.5 fF), which comes from the order of the gate lines of
-the input pair.
+Magic writes every coupling capacitance here (cthresh 0). The remaining
+asymmetry at the summing nodes comes from the longer sump track (the sump
+straps leave the array on the far side from the input pair) and from the tail
+of the input pair (sump 12.8 fF, sumn 10.8 fF). Each Cf and Cs lead of a side
+couples to its summing node by nearly the same amount per unit (bfp 5.01 fF
+against bap and bbp 4.92 fF, bfn 4.96 fF against ban and bbn 5.04 fF).
 
 The configuration's own row holds the output common mode of the extracted
 mdac1 in the sample phase against vcm (bench mdac1_idle, an operating point
@@ -194,8 +207,10 @@ with the outputs shorted by the idle switches and loaded by 0.5 pF each).
      - 2.59 mV
      - 3.29 mV
 
-The limit is 10 mV either way. A planted fault (tests/faults) moves one unit
-of the top row onto the wrong bottom plate, and LVS of both cells fails on it.
+The limit is 10 mV either way. The whole configuration (DRC, LVS, extraction,
+three corners and the planted fault) took 0.9 CPU-minutes. A planted fault
+(tests/faults) moves one unit of the top row onto the wrong bottom plate, and
+LVS of both cells fails on it.
 
 5 Schematic views
 =================
