@@ -4,6 +4,7 @@
 import argparse
 import os
 
+import klayout.db as db
 import klayout.lay as lay
 
 # drawn layers only; the kit's marker and text layers are hidden
@@ -29,7 +30,16 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    cell = view.active_cellview().cell
+    box = cell.dbbox()
+    title = lay.Annotation()
+    title.p1 = title.p2 = db.DPoint(box.left, box.top + 4)
+    title.fmt = f"{cell.name}: {box.width():.1f} x {box.height():.1f} um, drawn layers"
+    title.style = lay.Annotation.StyleLine
+    title.outline = lay.Annotation.OutlineDiag
+    view.insert_annotation(title)
+    box = box.enlarged(2, 2)
+    box.top += 10
     height = int(args.width * box.height() / box.width())
     view.save_image_with_options(args.png, args.width, height, 0, 2, 0, box, False)
     print(f"{args.png}: {args.width} x {height} px of {box.width():.1f} x {box.height():.1f} um")
