@@ -649,7 +649,7 @@ def build_array(canvas, kit, x_start, y_mim):
     c = canvas
     unit = CAPS["unit"]
     cell = kit.cell("cmim", w=f"{unit:g}u", l=f"{unit:g}u")
-    ax = x_start + 6.5
+    ax = x_start + 2.5
     mim_x = [ax + col * UNIT_PITCH_X for col in range(6)]
     mim_y = [y_mim + row * UNIT_PITCH_Y for row in range(6)]
     gap = UNIT_PITCH_Y - unit
@@ -681,8 +681,6 @@ def build_array(canvas, kit, x_start, y_mim):
             c.box("Metal4", x - 0.2, mim_y[0] - 0.2, x + 0.2, top_y)
             drops.append((x, top_y, net, 0.4))
 
-    xl = ax - 5.0
-    xr = mim_x[5] + unit + 5.0
     straps = {"sump": [], "sumn": []}
     for row in range(6):
         for col in range(6):
@@ -721,20 +719,29 @@ def build_array(canvas, kit, x_start, y_mim):
                 c.square("TopVia1", xc, yv, 0.21)
                 c.box("TopMetal1", xc - 0.82, yv + d * 0.63, xc + 0.82, edge - d * 0.5)
 
-    # row straps in the gaps, joined outside the array and taken down to Metal4
-    for net, xs in (("sump", xl), ("sumn", xr)):
-        ys = sorted(set(straps[net]))
-        core_x = [mim_x[col] + unit / 2 for col in range(1, 5)]
-        x1, x2 = (xs, max(core_x)) if net == "sump" else (min(core_x), xs)
-        for y in ys:
-            c.box("TopMetal1", x1 - 0.82, y - 0.82, x2 + 0.82, y + 0.82)
-        exit_y = y_mim - 1.21
-        c.box("TopMetal1", xs - 0.82, exit_y - 0.82, xs + 0.82, max(ys) + 0.82)
-        c.square("TopVia1", xs, exit_y, 0.21)
-        c.square("Metal5", xs, exit_y, 0.31)
-        c.square("Via4", xs, exit_y, 0.095)
-        drops.append((xs, exit_y, net, 0.21))
-    return drops, xr + 3.0
+    # Both summing nodes leave the array on the input pair's side, so their
+    # tracks are equally long: sump straps are joined by a Metal5 riser that
+    # passes under the sumn straps, and sumn straps by a TopMetal1 riser beyond.
+    core_x = [mim_x[col] + unit / 2 for col in range(1, 5)]
+    exit_y = y_mim - 1.21
+    xp = mim_x[5] + unit + 3.5
+    xn = xp + 3.5
+    ys = sorted(set(straps["sump"]))
+    for y in ys:
+        c.box("TopMetal1", min(core_x) - 0.82, y - 0.82, xp + 0.63, y + 0.82)
+        c.square("TopVia1", xp, y, 0.21)
+    c.box("Metal5", xp - 0.31, exit_y - 0.31, xp + 0.31, max(ys) + 0.31)
+    c.square("Via4", xp, exit_y, 0.095)
+    drops.append((xp, exit_y, "sump", 0.21))
+    ys = sorted(set(straps["sumn"]))
+    for y in ys:
+        c.box("TopMetal1", min(core_x) - 0.82, y - 0.82, xn + 0.82, y + 0.82)
+    c.box("TopMetal1", xn - 0.82, exit_y - 0.82, xn + 0.82, max(ys) + 0.82)
+    c.square("TopVia1", xn, exit_y, 0.21)
+    c.square("Metal5", xn, exit_y, 0.31)
+    c.square("Via4", xn, exit_y, 0.095)
+    drops.append((xn, exit_y, "sumn", 0.21))
+    return drops, xn + 3.0
 
 
 # ------------------------------------------------------------------------------
