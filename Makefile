@@ -26,20 +26,13 @@ benches/ramp64.inc: benches/gen_ramp.py
 	$(PYTHON) benches/gen_ramp.py --out $@
 
 # ------------------------------------------------------------------------------
-# drawn stage 1: GDS from the script, then its extraction with fingers merged
+# drawn stage 1: build/layout/mdac1_core.gds and mdac1.gds from the script
 # ------------------------------------------------------------------------------
-.PHONY: layout layout-gds
+.PHONY: layout
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
-DRAWN      := mdac1 mdac1_core
 
-layout: layout-gds
-	$(SIGNOFF) extract signoff/mdac1.toml -D merged= $(DRAWN)
-	for cell in $(DRAWN); do \
-	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
-	done
-
-layout-gds:
+layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/mdac1.py --out build/layout
 
 # ------------------------------------------------------------------------------

@@ -151,7 +151,7 @@ and the fix that was taken.
        the OTA pin share one track between vss shields. See the next row
        for the figures.
    * - The residue error of the settling testbench does not fall steadily
-       with the wiring: 0.155 LSB after the floor plan in blocks, 0.240 LSB
+       with the wiring: 0.155 LSB after the floor plan in blocks, 0.184 LSB
        with the buses and the wider pitch, which lowered every wiring
        capacitance again (tt, 27 C, extracted mdac1).
      - The stage-1 loop rings, and the error at the sampling instant
@@ -160,11 +160,11 @@ and the fix that was taken.
        node, and the extraction adds 69 to 73 fF of wiring to that node.
      - Open. The damping of ota1 must be set on the extracted netlist. The
        layout keeps the folding nodes f1 and f2 short and symmetric.
-   * - The settling testbench took 19 CPU-minutes on the extracted mdac1
-       against about 8.5 on the schematic.
+   * - The settling testbench took 16 to 19 CPU-minutes on the extracted
+       mdac1 against about 8.5 on the schematic (tt, 27 C).
      - Magic extracts every finger as its own device, 387 in all against
        122 in the schematic.
-     - make layout joins the fingers of each device in the extracted
-       netlist (124 devices), and both configurations simulate that
-       netlist. The output common-mode row gives the same figure to five
-       digits on either netlist.
+     - Open. Joining the fingers of each device in the extracted netlist
+       (124 devices) cut the run from 1012 to 781 CPU-seconds, but moved
+       every residue by 0.1 to 0.8 mV and the settling error from 0.184 to
+       0.239 LSB on the same layout, so that netlist is not used.

@@ -18,11 +18,8 @@ from the same drawing:
 - mdac1 is the same drawing plus two Metal2 straps that join oap to outp and
   oan to outn.
 
-``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds,
-extracts both cells (capacitance only) with ``signoff extract`` and writes
-build/extracted/mdac1.merged.spice and mdac1_core.merged.spice, in which the
-fingers of each device are joined into one multi-finger device. The GDS and the
-netlists are not kept in the repository.
+``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds.
+The GDS is not kept in the repository.
 
 .. figure:: mdac1_layout.png
 
@@ -117,9 +114,11 @@ halves of Cs).
      - F (bfp)
 
 Every core unit has the same TopMetal1 stub to a strap in the gap next to its
-row (below for rows 1 and 2, above for rows 3 and 4). The sump straps leave the
-array on the left and the sumn straps on the right, where each pair is joined
-and taken down to Metal4. Every core column carries five Metal4 leads under its
+row (below for rows 1 and 2, above for rows 3 and 4). Both summing nodes leave
+the array on the side of the input pair, so that their tracks are equally long:
+the sump straps are joined by a Metal5 riser that passes under the sumn straps,
+and the sumn straps by a TopMetal1 riser beyond it, and each riser is taken down
+to Metal4. Every core column carries five Metal4 leads under its
 bottom plates, and each unit lands on its own lead with two Via4. The Cf and Cs
 leads of one side lie mirrored about the centre of the column, where the vss
 lead runs under the stubs, so that Cf and Cs see the same stubs. A dummy joins
@@ -137,7 +136,7 @@ of Metal4 leads, which pass under the capacitors below it.
 
 The figures below come from ``signoff run signoff/mdac1.toml`` on the output
 of ``make layout`` (DRC in the kit's KLayout deck, LVS and capacitance-only
-extraction by Magic and netgen, couplings read from the joined netlists).
+extraction by Magic and netgen, couplings read from the extracted netlists).
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +183,8 @@ extraction by Magic and netgen, couplings read from the joined netlists).
      - 29.5, 26.7 fF
 
 Magic writes every coupling capacitance here (cthresh 0). The remaining
-asymmetry at the summing nodes comes from the longer sump track (the sump
-straps leave the array on the far side from the input pair) and from the tail
-of the input pair (sump 12.8 fF, sumn 10.8 fF). Each Cf and Cs lead of a side
+asymmetry at the summing nodes comes from their neighbours in the channel
+(sump lies at the edge of the channel) and from the tail of the input pair. Each Cf and Cs lead of a side
 couples to its summing node by nearly the same amount per unit (bfp 5.01 fF
 against bap and bbp 4.92 fF, bfn 4.96 fF against ban and bbn 5.04 fF).
 
