@@ -146,11 +146,11 @@ extraction by Magic and netgen, couplings read from the extracted netlists).
      - mdac1_core
      - mdac1
    * - Size
-     - 568.6 x 139.0 um
-     - 568.6 x 139.0 um
+     - 566.6 x 139.0 um
+     - 566.6 x 139.0 um
    * - Area (signoff figure)
-     - 79018 um2
-     - 79018 um2
+     - 78740 um2
+     - 78740 um2
    * - DRC errors
      - 0
      - 0
@@ -158,17 +158,17 @@ extraction by Magic and netgen, couplings read from the extracted netlists).
      - match
      - match
    * - Extracted wiring capacitance
-     - 2427.0 fF
-     - 2427.2 fF
+     - 2422.5 fF
+     - 2422.7 fF
    * - Wiring capacitance of sump, sumn
-     - 73.2, 66.5 fF
-     - 73.2, 66.5 fF
+     - 71.0, 67.0 fF
+     - 71.0, 67.0 fF
    * - sump to sumn
-     - 6.2 fF
-     - 6.2 fF
+     - 7.3 fF
+     - 7.3 fF
    * - Wiring capacitance of the outputs
-     - outp 31.6, oap 101.8, outn 29.0, oan 102.4 fF
-     - outp 133.4, outn 131.5 fF
+     - outp 31.4, oap 101.8, outn 28.8, oan 102.4 fF
+     - outp 133.2, outn 131.3 fF
    * - Output to its own summing node (outp to sump, outn to sumn)
      - 0.022, 0.022 fF (oap to sump 0.024 fF)
      - 0.046, 0.022 fF
@@ -176,8 +176,8 @@ extraction by Magic and netgen, couplings read from the extracted netlists).
      - 0.022, 0.022 fF
      - 0.024, 0.022 fF
    * - Wiring capacitance of the folding nodes f1, f2
-     - 69.1, 73.3 fF
-     - 69.1, 73.3 fF
+     - 69.1, 71.1 fF
+     - 69.1, 71.1 fF
    * - Wiring capacitance of x1, x2
      - 29.5, 26.7 fF
      - 29.5, 26.7 fF
@@ -185,8 +185,8 @@ extraction by Magic and netgen, couplings read from the extracted netlists).
 Magic writes every coupling capacitance here (cthresh 0). The remaining
 asymmetry at the summing nodes comes from their neighbours in the channel
 (sump lies at the edge of the channel) and from the tail of the input pair. Each Cf and Cs lead of a side
-couples to its summing node by nearly the same amount per unit (bfp 5.01 fF
-against bap and bbp 4.92 fF, bfn 4.96 fF against ban and bbn 5.04 fF).
+couples to its summing node by nearly the same amount per unit (bfp 4.90 fF
+against bap and bbp 5.03 fF, bfn 4.96 fF against ban and bbn 5.04 fF).
 
 The configuration's own row holds the output common mode of the extracted
 mdac1 in the sample phase against vcm (bench mdac1_idle, an operating point
@@ -206,7 +206,7 @@ with the outputs shorted by the idle switches and loaded by 0.5 pF each).
      - 3.29 mV
 
 The limit is 10 mV either way. The whole configuration (DRC, LVS, extraction,
-three corners and the planted fault) took 0.9 CPU-minutes. A planted fault
+three corners and the planted fault) took 1.6 CPU-minutes with two cores. A planted fault
 (tests/faults) moves one unit of the top row onto the wrong bottom plate, and
 LVS of both cells fails on it.
 
