@@ -159,7 +159,9 @@ and the fix that was taken.
        schematic is 6.1 dB at tt, with the resonance of Cc and the cascode
        node, and the extraction adds 69 to 73 fF of wiring to that node.
      - Open. The damping of ota1 must be set on the extracted netlist. The
-       layout keeps the folding nodes f1 and f2 short and symmetric.
+       layout keeps the folding nodes f1 and f2 short and symmetric. On the
+       final drawing the error is 0.155 LSB (tt, -20 C), 0.163 LSB (tt,
+       85 C), 0.100 LSB (ss, -20 C) and 0.288 LSB (ff, 85 C), so ff misses.
    * - The settling testbench took 16 to 19 CPU-minutes on the extracted
        mdac1 against about 8.5 on the schematic (tt, 27 C).
      - Magic extracts every finger as its own device, 387 in all against

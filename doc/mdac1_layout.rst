@@ -244,3 +244,42 @@ no change.
 mdac1_core.sp and mdac1.sp include their children's files. A change of a
 device size must be made in the schematic file and in the script's size table
 together, and LVS fails until both agree.
+
+6 Settling on the extraction
+============================
+
+The settling testbench of the converter's sign-off was run with the extracted
+mdac1 in place of the schematic stage (a copy of the sign-off configuration
+with mdac1 given its layout, one run for each corner and temperature, no
+mismatch). The limit is 0.25 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Temperature
+     - Residue error
+     - CPU time
+   * - tt
+     - -20 C
+     - 0.155 LSB
+     - 20.2 min
+   * - tt
+     - 85 C
+     - 0.163 LSB
+     - 19.3 min
+   * - ss
+     - -20 C
+     - 0.100 LSB
+     - 18.6 min
+   * - ff
+     - 85 C
+     - 0.288 LSB (missed)
+     - 17.0 min
+
+ss at 85 C, ff at -20 C and the mismatch samples were not run. The residue
+rings near 400 MHz after the disturbance that reaches it about 6 ns before the
+sampling instant, and the ringing has not died out at that instant. The
+extraction adds 69 and 71 fF of wiring to the folding nodes f1 and f2, where Cc
+returns, and the damping of ota1 must be set with that load.
