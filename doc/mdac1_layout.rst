@@ -278,8 +278,9 @@ mismatch). The limit is 0.25 LSB.
      - 0.288 LSB (missed)
      - 17.0 min
 
-ss at 85 C, ff at -20 C and the mismatch samples were not run. The residue
-rings near 400 MHz after the disturbance that reaches it about 6 ns before the
-sampling instant, and the ringing has not died out at that instant. The
+ss at 85 C, ff at -20 C and the mismatch samples were not run. In a waveform
+of one tt run at 27 C, the residue was kicked by about 7 mV some 6 ns before
+the sampling instant and rang near 400 MHz, and the ringing had not died out
+at that instant. The
 extraction adds 69 and 71 fF of wiring to the folding nodes f1 and f2, where Cc
 returns, and the damping of ota1 must be set with that load.
