@@ -15,16 +15,17 @@ from the same drawing:
 - mdac1_core is the whole stage with the loop open at the OTA's output pins
   (oap, oan), ahead of the output wires (outp, outn). The boosted gates of the
   input and feedback switches (gip, gin, gfp, gfn) are ports.
-- mdac1 is the same drawing plus two Metal2 straps that join oap to outp and
-  oan to outn.
+- mdac1 is the same drawing plus two short Metal3 straps that join oap to
+  outp and oan to outn.
 
 ``make layout`` writes build/layout/mdac1_core.gds and build/layout/mdac1.gds.
 The GDS is not kept in the repository.
 
 .. figure:: mdac1_layout.png
 
-   mdac1, drawn layers only: capacitor array at the left, input pair, capacitor
-   columns and PMOS islands above the Metal3 channel, NMOS row below it. The
+   mdac1, drawn layers only. Above the Metal3 channel, from the left: boost
+   capacitors and bootstrap PMOS islands, the capacitor array, the input pair,
+   Cc, the OTA's PMOS island, the CMFB. The NMOS row is below the channel. The
    plot is drawn by mdac1_layout.py in this folder from build/layout/mdac1.gds.
 
 2 Floor plan
