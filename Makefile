@@ -14,7 +14,7 @@ all: check
 # ------------------------------------------------------------------------------
 # main job: the whole converter at one corner, codes and error
 # ------------------------------------------------------------------------------
-converter: benches/ramp64.inc
+converter: tests/cases/ramp64.inc
 	$(SIGNOFF) sim signoff/roan.toml converter --corner $(CORNER)
 	@cat build/signoff/roan.sim.converter/spec/converter/$(CORNER)/codes.txt
 
@@ -22,8 +22,8 @@ converter: benches/ramp64.inc
 bench:
 	$(SIGNOFF) sim signoff/roan.toml $(BENCH) --corner $(CORNER)
 
-benches/ramp64.inc: benches/gen_ramp.py
-	$(PYTHON) benches/gen_ramp.py --out $@
+tests/cases/ramp64.inc: tests/cases/gen_ramp.py
+	$(PYTHON) tests/cases/gen_ramp.py --out $@
 
 # ------------------------------------------------------------------------------
 # tests: own tests, then sign-off of every configuration, then the open items

@@ -22,15 +22,13 @@ RREFN refn_src refn 25
 RVCM  vcm_src  vcm  25
 
 * ------------------------------------------------------------------------------
-* clock: 50 ohm source, 100 ps edges, first rising edge at 5 ns
+* clock and staircase input through their source resistances
 * ------------------------------------------------------------------------------
-VCLK clk_src 0 PULSE(0 {vddd} 5n 100p 100p 24.9n 50n)
+* The clock is a PWL with every corner listed. A PULSE source lost the
+* breakpoint at the end of one edge at these tolerances, and the phase
+* generator was then solved inside a single 0.4 ns step.
+.include $ROOT/tests/cases/ramp64.inc
 RCLK clk_src clk 50
-
-* ------------------------------------------------------------------------------
-* input: staircase through 50 ohm a side
-* ------------------------------------------------------------------------------
-.include $ROOT/benches/ramp64.inc
 RINP vsp vinp 50
 RINN vsn vinn 50
 
@@ -42,6 +40,8 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 + roan
 
 .save v(clk) v(vsp) v(vsn) v(vcm)
++ v(xadc.sh1) v(xadc.stb1) v(xadc.sh2) v(xadc.stb2)
++ v(xadc.o1p) v(xadc.o1n) v(xadc.p2e)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
 + i(VDDA) i(VDDD) i(VVCM)
@@ -51,7 +51,7 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 * not the sign-off's reltol 1e-4, because at 1e-4 it needs 3.5 times the
 * Newton iterations (about 100 CPU-minutes a corner). Over 400 ns the
 * stage-1 residues at the end of amplify agree within 0.1 mV between the two.
-.options reltol=1e-3 trtol=20
+.options reltol=1e-3 trtol=20 klu
 .tran 0.1n 3.7u 0 2n
 
 .control
@@ -75,8 +75,10 @@ echo "vcm_current_avg_ua = $&vcm_current_avg_ua"
 echo "vcm_current_peak_ua = $&vcm_current_peak_ua"
 
 wrdata converter.dat v(clk) v(vsp) v(vsn)
++ v(xadc.sh1) v(xadc.stb1) v(xadc.sh2) v(xadc.stb2)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
+wrdata residue.dat v(xadc.o1p) v(xadc.o1n) v(xadc.p2e)
 echo "warmup = 4" > converter.cfg
 echo "samples = 64" >> converter.cfg
 .endc
