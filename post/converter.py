@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import clock_guard
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "roan_correct.sv", ROOT / "post" / "roan_correct_replay.sv"]
 
@@ -21,6 +23,7 @@ LATENCY_EDGES = 11              # code n is registered 5.5 cycles after sample n
 PERIOD_SPREAD = 0.1             # largest relative deviation of one clk period
 LOW_LEVEL     = 0.25            # raw levels between these fractions of vddd
 HIGH_LEVEL    = 0.75            # go to the logic as x
+GUARD_PREFIX  = "xadc."
 
 
 class PostError(Exception):
@@ -60,7 +63,8 @@ def read_waves(path):
         raise PostError(f"{path} is missing")
     with path.open() as stream:
         header = [name.lower() for name in stream.readline().split()]
-    wanted = ["time", "v(clk)", "v(vsp)", "v(vsn)"] + [f"v(raw{bit})" for bit in range(RAW_BITS)]
+    wanted = (["time", "v(clk)", "v(vsp)", "v(vsn)"] + [f"v(raw{bit})" for bit in range(RAW_BITS)]
+              + clock_guard.vectors(GUARD_PREFIX)[2:])
     missing = [name for name in wanted if name not in header]
     if missing:
         raise PostError(f"{path} lacks the vectors {' '.join(missing)}")
@@ -169,6 +173,10 @@ def main():
     waves = read_waves(folder / "converter.dat")
 
     times, rising, period = clock_edges(waves["time"], waves["v(clk)"], vddd / 2)
+    try:
+        step, lag = clock_guard.check(waves, vddd, GUARD_PREFIX)
+    except clock_guard.GuardError as error:
+        raise PostError(f"the run does not resolve the clock: {error}") from None
     words = raw_words(waves, times, rising, vddd)
     edge_ps, replayed = replay(folder, times, rising, words, period)
 
@@ -210,6 +218,8 @@ def main():
     print(f"error_low_lsb = {abs(error[0]):.4f}")
     print(f"error_high_lsb = {abs(error[-1]):.4f}")
     print(f"codes_valid = {len(codes)}")
+    print(f"edge_step_max_ns = {step * 1e9:.4f}")
+    print(f"strobe_lag_min_ns = {lag * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,11 @@ SAMPLE_DELAY   = 0.4e-9      # s, clk falling to the sampling instant
 DECISION_DELAY = 0.6e-9      # s, sampling instant to a latched decision
 RAW_EDGE       = 0.2e-9      # s
 VCM            = 0.6         # V
+SHORT_DELAY    = 1.2e-9      # s, clk crossing to the short line's rise
+STROBE_LAG     = 0.2e-9      # s, short rise to strobe rise
+LINE_RELEASE   = 0.3e-9      # s, next clk crossing to both lines falling
+FINE_STEP      = 0.1e-9      # s, time step over 3 ns after each clk crossing
+GUARD_LINES    = ["v(xadc.sh1)", "v(xadc.stb1)", "v(xadc.sh2)", "v(xadc.stb2)"]
 
 
 # ------------------------------------------------------------------------------
@@ -49,6 +54,46 @@ def ideal_code(vin):
 
 
 # ------------------------------------------------------------------------------
+# Clock and phase lines
+# ------------------------------------------------------------------------------
+
+def clock_wave(crossings, vddd, rises_first=True):
+    """PWL corners of clk with its 50% crossings at the given times."""
+    wave, level = [(0.0, 0.0 if rises_first else vddd)], rises_first
+    for crossing in crossings:
+        before, after = (0.0, vddd) if level else (vddd, 0.0)
+        wave += [(crossing - EDGE / 2, before), (crossing + EDGE / 2, after)]
+        level = not level
+    return wave
+
+
+def line_pair(crossings, vddd, delay=SHORT_DELAY, lag=STROBE_LAG, skip=()):
+    """Short and strobe lines of one polarity, firing after the given clk crossings.
+
+    Both rise after a crossing and fall after the next one. lag may be a
+    dict of crossing index to lag, and skip lists crossings left out."""
+    short, strobe = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, crossing in enumerate(crossings):
+        if index in skip:
+            continue
+        own = lag.get(index, STROBE_LAG) if isinstance(lag, dict) else lag
+        rise = crossing + delay
+        short += [(rise - RAW_EDGE / 2, 0.0), (rise + RAW_EDGE / 2, vddd)]
+        strobe += [(rise + own - RAW_EDGE / 2, 0.0), (rise + own + RAW_EDGE / 2, vddd)]
+        if index + 1 < len(crossings):
+            fall = crossings[index + 1] + LINE_RELEASE
+            short += [(fall - RAW_EDGE / 2, vddd), (fall + RAW_EDGE / 2, 0.0)]
+            strobe += [(fall + own - RAW_EDGE / 2, vddd), (fall + own + RAW_EDGE / 2, 0.0)]
+    return short, strobe
+
+
+def fine_grid(crossings, span=3e-9, step=FINE_STEP):
+    """Time points that resolve every clk edge the way the guard asks."""
+    offsets = np.arange(-EDGE, span + step / 2, step)
+    return {float(t) for crossing in crossings for t in crossing + offsets if t > 0}
+
+
+# ------------------------------------------------------------------------------
 # Converter waves
 # ------------------------------------------------------------------------------
 
@@ -68,12 +113,14 @@ def converter_waves(vin, warmup, vddd=1.2, tail=8, shown=None, period=PERIOD):
     held_shown = [shown[0]] * warmup + list(shown) + [shown[-1]] * tail
     end = falling_edge(count) + period / 4
 
-    # clk starts low
-    clk = [(0.0, 0.0)]
+    # clk starts low, odd stages' lines fire after falling edges and even ones after rising edges
+    crossings = []
     for index in range(count + 1):
         fall = falling_edge(index)
-        rise = fall - HIGH_TIME * period
-        clk += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vddd), (fall - EDGE / 2, vddd), (fall + EDGE / 2, 0.0)]
+        crossings += [fall - HIGH_TIME * period, fall]
+    clk = clock_wave(crossings, vddd)
+    sh2, stb2 = line_pair(crossings[0::2], vddd)
+    sh1, stb1 = line_pair(crossings[1::2], vddd)
 
     # Input flat for a quarter period either side of each falling edge and
     # sloped between, so a reading at the wrong edge is off.
@@ -96,16 +143,18 @@ def converter_waves(vin, warmup, vddd=1.2, tail=8, shown=None, period=PERIOD):
                 level = new
         raw.append(wave)
 
-    grid = sorted({0.0, end} | {t for wave in [clk, diff] + raw for t, _ in wave if t <= end})
-    grid = np.array(grid)
+    lines = [sh1, stb1, sh2, stb2]
+    grid = {0.0, end} | {t for wave in [clk, diff] + raw + lines for t, _ in wave if t <= end}
+    grid = np.unique(np.round(sorted(grid | {t for t in fine_grid(crossings) if t <= end}), 13))
 
     def sampled(wave):
         times, values = zip(*wave)
         return np.interp(grid, times, values)
 
     vdiff = sampled(diff)
-    names = ["time", "v(clk)", "v(vsp)", "v(vsn)"] + [f"v(raw{bit})" for bit in range(RAW_BITS)]
-    columns = [grid, sampled(clk), VCM + vdiff / 2, VCM - vdiff / 2] + [sampled(wave) for wave in raw]
+    names = ["time", "v(clk)", "v(vsp)", "v(vsn)"] + GUARD_LINES + [f"v(raw{bit})" for bit in range(RAW_BITS)]
+    columns = ([grid, sampled(clk), VCM + vdiff / 2, VCM - vdiff / 2] + [sampled(wave) for wave in lines]
+               + [sampled(wave) for wave in raw])
     return names, columns
 
 
@@ -117,15 +166,21 @@ def write_wrdata(path, names, columns):
 
 
 def write_pwl_deck(path, names, columns, data_name="converter.dat"):
-    """A deck of PWL sources that makes ngspice write the same waves."""
-    lines = ["* converter waves from PWL sources", ".option num_threads=1"]
+    """A deck of PWL sources that makes ngspice write the same waves.
+
+    Nodes inside an instance (v(xadc.sh1)) are driven from a subcircuit
+    of that name, so ngspice writes them under the same vector names."""
+    top, inner = [], {}
     grid = columns[0]
     for name, column in zip(names[1:], columns[1:]):
-        node = name[2:-1]
-        pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(grid, column)]
-        lines.append(f"v{node} {node} 0 pwl(")
-        lines += [f"+ {' '.join(pairs[i:i + 8])}" for i in range(0, len(pairs), 8)]
-        lines.append("+ )")
+        instance, _, node = name[2:-1].rpartition(".")
+        pairs = [f"{t:.9e} {v:.6e}" for t, v in zip(grid, column)]
+        source = [f"v{node} {node} 0 pwl("] + [f"+ {' '.join(pairs[i:i + 8])}" for i in range(0, len(pairs), 8)]
+        (inner.setdefault(instance, []) if instance else top).extend(source + ["+ )"])
+
+    lines = ["* converter waves from PWL sources", ".option num_threads=1"] + top
+    for instance, sources in inner.items():
+        lines += [f".subckt {instance}_lines"] + sources + [f".ends {instance}_lines", f"{instance} {instance}_lines"]
     lines += [f".tran 0.5n {grid[-1]:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_name} " + " ".join(names[1:]), ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")

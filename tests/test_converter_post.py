@@ -92,7 +92,8 @@ class KnownAnswer(unittest.TestCase):
     def test_record_is_not_read_as_figures(self):
         vin, _ = centred_ramp()
         values, _, _ = self.measure(vin)
-        self.assertEqual(set(values), {"max_error_lsb", "error_low_lsb", "error_high_lsb", "codes_valid"})
+        self.assertEqual(set(values), {"max_error_lsb", "error_low_lsb", "error_high_lsb", "codes_valid",
+                                       "edge_step_max_ns", "strobe_lag_min_ns"})
 
     def test_uneven_ramp(self):
         vin = list(np.linspace(-0.4997, 0.4991, 64))
@@ -238,13 +239,36 @@ class Failures(unittest.TestCase):
         self.case.write()
         self.assertFails(self.case.run(), "an edge is missing")
 
+    def drop_rows(self, start, stop):
+        time = self.case.columns[0]
+        keep = (time <= start) | (time >= stop)
+        self.case.columns = [column[keep] for column in self.case.columns]
+        self.case.write()
+
+    def test_step_over_a_clk_edge(self):
+        fall = (WARMUP + 30 + 1) * model.PERIOD
+        self.drop_rows(fall + 0.5e-9, fall + 0.8e-9)
+        self.assertFails(self.case.run(), "does not resolve the clock: a time step of 0.300 ns")
+
+    def test_strobe_ahead_of_its_short(self):
+        names = self.case.names
+        time = self.case.columns[0]
+        short, strobe = names.index("v(xadc.sh1)"), names.index("v(xadc.stb1)")
+        fall = (WARMUP + 30 + 1) * model.PERIOD
+        window = (time > fall) & (time < fall + 5e-9)
+        self.case.columns[strobe] = np.where(window, np.interp(time + 0.6e-9, time, self.case.columns[strobe]),
+                                             self.case.columns[strobe])
+        self.case.write()
+        self.assertFails(self.case.run(), "stb1 rises 0.400 ns before sh1")
+
     def test_raw_bit_between_levels(self):
         # H of stage 2 of sample 20 is taken on the falling edge after the sample's own
-        time, raw3 = self.case.columns[0], self.case.columns[4 + 3].copy()
+        column = self.case.names.index("v(raw3)")
+        time, raw3 = self.case.columns[0], self.case.columns[column].copy()
         fall = (WARMUP + 20 + 2) * model.PERIOD
         for fraction in (0.3, 0.5, 0.7):
             with self.subTest(fraction=fraction):
-                self.case.columns[4 + 3] = np.where((time > fall - 5e-9) & (time < fall + 5e-9),
+                self.case.columns[column] = np.where((time > fall - 5e-9) & (time < fall + 5e-9),
                                                     fraction * self.case.vddd, raw3)
                 self.case.write()
                 self.assertFails(self.case.run(), "the code of sample 20 is unknown")
@@ -256,7 +280,7 @@ class Failures(unittest.TestCase):
         tree = self.case.folder / "tree"
         (tree / "post").mkdir(parents=True)
         (tree / "rtl").mkdir()
-        for name in ("converter.py", "roan_correct_replay.sv"):
+        for name in ("converter.py", "clock_guard.py", "roan_correct_replay.sv"):
             shutil.copy(ROOT / "post" / name, tree / "post" / name)
         (tree / "rtl" / "roan_correct.sv").write_text(rtl)
         return run_post(self.case.folder, post=tree / "post" / "converter.py")
