@@ -101,12 +101,27 @@ and the fix that was taken.
    * - With the narrow bottom-plate device the ramp converts within 0.59 LSB
        at tt and ff, but at ss (1.14 V, -20 C) four samples from +0.119 to
        +0.167 V are off by up to 85.8 LSB.
-     - Not found yet. The raw decisions show a stage deciding outside the
-       redundancy range, stage 7 at +0.119 V moving back to stage 2 at
-       +0.167 V, just above stage 1's upper threshold. tt and ff decide
-       those samples within range. A stage-1 plus stage-2 testbench at ss,
-       -20 C, 50% duty, with the same inputs from +0.119 to +0.199 V gives
-       the right stage-1 residues (-0.1659 V at +0.167 V) and stage-2
-       decisions, so the cause lies in what only the whole converter has:
-       the shared phase lines, taps and references, or the later stages.
-     - Open. The ramp row stands in signoff/pending.
+     - The converter deck's time steps, not the circuit. At the clk rising
+       edge at 2355 ns ngspice lost the breakpoint at the end of the PULSE
+       source's edge at the deck's loose tolerances and took the edge in
+       steps of 0.2 and 0.4 ns (0.01 to 0.02 ns at the other 147 edges).
+       The whole phase generator was solved inside one step, so stb2 rose
+       0.43 ns before sh2 instead of after it. Every even stage latched
+       before its input reached the comparator gates and took D = +1 for
+       D = -1, which gives the errors of 85.8 LSB (stage 2), 38.1, 6.3 and
+       2.6 LSB of samples 42 to 39.
+     - The clock is a PWL source that lists every corner, written by the
+       ramp generator with the stimulus, and the settling and psrr benches
+       use PWL clocks as well. The converter post refuses a run with a time
+       step over 0.2 ns within 2.5 ns after any clk edge, or with a strobe
+       that does not rise after its short, and settling and psrr run the
+       same guard on each transient. The converter bench at ss (schematic)
+       then gives 0.579 LSB with the 2 us and with the 200 ns
+       pseudo-transient start, with at most 0.123 ns steps after the edges
+       and every strobe at least 0.19 ns after its short.
+   * - The first settling run with the clock guard failed in its post
+       step, which found no vector names in settling.dat.
+     - ngspice's wrdata writes a header of names and one time column only
+       with ``wr_vecnames`` and ``wr_singlescale`` set, as the converter
+       deck does.
+     - The settling and psrr decks set both before their transients.
