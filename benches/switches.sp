@@ -110,7 +110,7 @@ Xt8  trk trkb cmc vdda vddd tgcase level=0.85
 * source at its signal level and its drain 10 mV away, so Ron = 10 mV / I.
 * Sizes copy mdac1_sc.sp and ota1.sp; the time constant uses the
 * capacitance that the switch charges in stage 1:
-*   summing node to vcmi (NMOS 8 um / 0.13 um): Cs + Cf = 1.0 pF plus the
+*   summing node to vcmi (NMOS 12 um / 0.13 um): Cs + Cf = 1.0 pF plus the
 *     OTA input, 1.2 pF, at vcmi 0.25 to 0.35 V;
 *   DAC to refp (PMOS 8 um / 0.13 um) and to refn (NMOS 4 um / 0.13 um): one
 *     half of Cs, 0.25 pF, at 0.85 V and 0.35 V;
@@ -135,9 +135,9 @@ Xn  d gn s 0    sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68
 Xp  d gp s vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends tgsw
 
-Xsum1 vddd      nsw  level=0.25
-Xsum2 vddd      nsw  level=0.30
-Xsum3 vddd      nsw  level=0.35
+Xsum1 vddd      nsw  level=0.25 w=12u ad=2.04p as=4.08p pd=12.68u ps=25.36u ng=2
+Xsum2 vddd      nsw  level=0.30 w=12u ad=2.04p as=4.08p pd=12.68u ps=25.36u ng=2
+Xsum3 vddd      nsw  level=0.35 w=12u ad=2.04p as=4.08p pd=12.68u ps=25.36u ng=2
 Xdacp 0    vdda psw  level=0.85
 Xdacn vddd      nsw  level=0.35 w=4u ad=0.76p as=1.36p pd=4.76u ps=9.36u ng=2
 Xcf1  vddd 0 vdda tgsw level=0.35

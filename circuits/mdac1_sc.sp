@@ -24,9 +24,9 @@ XMIBN vinn gin bbn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72
 * ------------------------------------------------------------------------------
 * summing-node resets to vcmi, opened by pse (bottom-plate sampling)
 * ------------------------------------------------------------------------------
-* 8 um: 225 ohm at ss -20 C with 0.84 V of gate drive, tau 0.25 ns on 1.1 pF
-XMSP sump pse vcmi vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMSN sumn pse vcmi vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* 12 um: 210 ohm at ss -20 C with vcmi at 0.25 to 0.35 V, tau 0.25 ns on 1.2 pF
+XMSP sump pse vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+XMSN sumn pse vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 
 * ------------------------------------------------------------------------------
 * feedback switches, bootstrapped from the OTA output

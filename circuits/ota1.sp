@@ -33,17 +33,17 @@ Xmnr     nrr   vref  vss   vss  sg13_lv_nmos w=3u l=1u ng=1    ad=1.02p as=1.02p
 
 * input pair and tail
 Xmtail   tail  vbp1  vdda  vdda sg13_lv_pmos w=128u l=1u ng=16 ad=24.32p as=26.72p pd=134.1u ps=150.7u           $ 16 units, 160 uA, long for accurate mirroring
-Xmi1     f1    inp   tail  tail sg13_lv_pmos w=100u l=0.2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u             $ gm/Id 19 at 80 uA, bulk on the source for headroom
-Xmi2     f2    inn   tail  tail sg13_lv_pmos w=100u l=0.2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u             $ as mi1
+Xmi1     f1    inp   tail  tail sg13_lv_pmos w=125u l=0.25u ng=20 ad=23.75p as=25.63p pd=132.6u ps=145.7u       $ 80 uA, bulk on the source for headroom; 0.25 um for output resistance at f1
+Xmi2     f2    inn   tail  tail sg13_lv_pmos w=125u l=0.25u ng=20 ad=23.75p as=25.63p pd=132.6u ps=145.7u       $ as mi1
 
 * folded cascode
 Xmb1     f1    ibias vss   vss  sg13_lv_nmos w=126u l=3u ng=14 ad=23.94p as=26.64p pd=131.3u ps=149.9u           $ 14 units, 140 uA; L = 3 um for output resistance at 0.3 V
-Xmcn1    x1    vbn2  f1    vss  sg13_lv_nmos w=27u l=1u ng=6   ad=5.13p as=6.48p pd=29.28u ps=38.88u             $ 60 uA; longer L resonates with Cc near 0.8 GHz
+Xmcn1    x1    vbn2  f1    vss  sg13_lv_nmos w=27u l=0.5u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u             $ 60 uA; at 1 um the Cc loop through f1 peaks near 0.7 GHz
 Xmcp1    x1    vbp2  t1    vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u             $ 60 uA, unit density
 Xmt1     t1    vbp1  vdda  vdda sg13_lv_pmos w=8u l=1u ng=1    ad=2.72p as=2.72p pd=16.68u ps=16.68u             $ fixed part of the top current, 10 uA
 Xmm1     t1    vcp   vdda  vdda sg13_lv_pmos w=20u l=0.5u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u                 $ CMFB part, 1:1 with mcd, 50 uA nominal
 Xmb2     f2    ibias vss   vss  sg13_lv_nmos w=126u l=3u ng=14 ad=23.94p as=26.64p pd=131.3u ps=149.9u           $ as mb1
-Xmcn2    x2    vbn2  f2    vss  sg13_lv_nmos w=27u l=1u ng=6   ad=5.13p as=6.48p pd=29.28u ps=38.88u             $ as mcn1
+Xmcn2    x2    vbn2  f2    vss  sg13_lv_nmos w=27u l=0.5u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u             $ as mcn1
 Xmcp2    x2    vbp2  t2    vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u             $ as mcp1
 Xmt2     t2    vbp1  vdda  vdda sg13_lv_pmos w=8u l=1u ng=1    ad=2.72p as=2.72p pd=16.68u ps=16.68u             $ as mt1
 Xmm2     t2    vcp   vdda  vdda sg13_lv_pmos w=20u l=0.5u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u                 $ as mm1

@@ -33,17 +33,17 @@ Xmnr     nrr   vref  vss   vss  sg13_lv_nmos w=1.5u l=1u ng=1  ad=0.51p as=0.51p
 
 * input pair and tail
 Xmtail   tail  vbp1  vdda  vdda sg13_lv_pmos w=64u l=1u ng=16  ad=12.16p as=13.36p pd=70.08u ps=78.68u           $ 16 units, 80 uA, long for accurate mirroring
-Xmi1     f1    inp   tail  tail sg13_lv_pmos w=50u l=0.2u ng=20 ad=9.5p as=10.25p pd=57.6u ps=63.2u              $ gm/Id 19 at 40 uA, bulk on the source for headroom
-Xmi2     f2    inn   tail  tail sg13_lv_pmos w=50u l=0.2u ng=20 ad=9.5p as=10.25p pd=57.6u ps=63.2u              $ as mi1
+Xmi1     f1    inp   tail  tail sg13_lv_pmos w=75u l=0.3u ng=20 ad=14.25p as=15.38p pd=82.6u ps=90.7u            $ 40 uA, bulk on the source for headroom; 0.3 um for output resistance at f1
+Xmi2     f2    inn   tail  tail sg13_lv_pmos w=75u l=0.3u ng=20 ad=14.25p as=15.38p pd=82.6u ps=90.7u            $ as mi1
 
 * folded cascode
 Xmb1     f1    ibias vss   vss  sg13_lv_nmos w=63u l=3u ng=14  ad=11.97p as=13.32p pd=68.32u ps=77.92u           $ 14 units, 70 uA; L = 3 um for output resistance at 0.3 V
-Xmcn1    x1    vbn2  f1    vss  sg13_lv_nmos w=13.5u l=1u ng=6 ad=2.565p as=3.24p pd=15.78u ps=20.88u            $ 30 uA; longer L resonates with Cc near 0.8 GHz
+Xmcn1    x1    vbn2  f1    vss  sg13_lv_nmos w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=15.78u ps=20.88u          $ 30 uA; at 1 um the Cc loop through f1 peaks near 0.7 GHz
 Xmcp1    x1    vbp2  t1    vdda sg13_lv_pmos w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u             $ 30 uA, unit density
 Xmt1     t1    vbp1  vdda  vdda sg13_lv_pmos w=4u l=1u ng=1    ad=1.36p as=1.36p pd=8.68u ps=8.68u               $ fixed part of the top current, 5 uA
 Xmm1     t1    vcp   vdda  vdda sg13_lv_pmos w=10u l=0.5u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u                 $ CMFB part, 1:1 with mcd, 25 uA nominal
 Xmb2     f2    ibias vss   vss  sg13_lv_nmos w=63u l=3u ng=14  ad=11.97p as=13.32p pd=68.32u ps=77.92u           $ as mb1
-Xmcn2    x2    vbn2  f2    vss  sg13_lv_nmos w=13.5u l=1u ng=6 ad=2.565p as=3.24p pd=15.78u ps=20.88u            $ as mcn1
+Xmcn2    x2    vbn2  f2    vss  sg13_lv_nmos w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=15.78u ps=20.88u          $ as mcn1
 Xmcp2    x2    vbp2  t2    vdda sg13_lv_pmos w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u             $ as mcp1
 Xmt2     t2    vbp1  vdda  vdda sg13_lv_pmos w=4u l=1u ng=1    ad=1.36p as=1.36p pd=8.68u ps=8.68u               $ as mt1
 Xmm2     t2    vcp   vdda  vdda sg13_lv_pmos w=10u l=0.5u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u                 $ as mm1
@@ -57,10 +57,10 @@ Xmcdc    vcp   vbp2  tcd   vdda sg13_lv_pmos w=10u l=0.5u ng=5 ad=2.2p as=2.2p p
 * second stage and compensation
 Xm2n1    outp  x1    vss   vss  sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u           $ gm 1 mS; minimum L lifts x1 for mcn1 at ff 85 C
 Xm2p1    outp  vbp1  vdda  vdda sg13_lv_pmos w=72u l=1u ng=18  ad=13.68p as=14.88p pd=78.84u ps=87.44u           $ 18 units, 90 uA
-Xcc1     f1    outp  cap_cmim w=16.28u l=16.28u                                                                  $ Cc 0.4 pF
+Xcc1     f1    outp  cap_cmim w=15u l=15u                                                                        $ Cc 0.34 pF, for the loop bandwidth at stage 3
 Xm2n2    outn  x2    vss   vss  sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u           $ as m2n1
 Xm2p2    outn  vbp1  vdda  vdda sg13_lv_pmos w=72u l=1u ng=18  ad=13.68p as=14.88p pd=78.84u ps=87.44u           $ as m2p1
-Xcc2     f2    outn  cap_cmim w=16.28u l=16.28u
+Xcc2     f2    outn  cap_cmim w=15u l=15u
 
 * idle-phase shorts
 Xmxs     x1    pi    x2    vss  sg13_lv_nmos w=2u l=0.5u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u               $ keeps outp - outn below 50 mV at 10 mV of input offset

@@ -39,8 +39,10 @@ The last column names the row or run of this project that covers it.
        a 2 sigma offset (vin = +0.27 V gives code 767 for 788).
      - The comparator samples its input and threshold on capacitors, so its
        pair sits at vcmc whatever the input common mode.
-     - Row comparator_threshold (comparator bench at input common mode 0.55
-       and 0.65 V, every corner).
+     - Rows comparator_threshold and comparator_threshold_mismatch (taps
+       bench: all 16 stage comparators and the 3 flash comparators on the
+       ladder, input common mode 0.55 and 0.65 V, every corner and three
+       fixed-seed mismatch samples).
    * - R3
      - major
      - A two-pole loop at 60 degrees needs 8.3 tau to settle to 10 bits, not
@@ -152,3 +154,35 @@ plan as it was written.
        and bias devices.
      - Row psrr_mismatch (psrr bench, three samples) beside the locked psrr
        row.
+
+3 Review of the remaining plan
+==============================
+
+The review of the plan for the drawn stage 1 found the case below, among
+others that concern the layout, the model and the CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T2
+     - major
+     - With static phases the bootstraps never precharge and lift, so in an
+       AC run the boosted gates sit near 0 V (at vdda at best, 0.54 V of
+       gate drive at ss -20 C against a threshold of 0.66 to 0.70 V). The
+       feedback and stage-2 input switches are then off, and the loop bench
+       measures a loop without its feedback path.
+     - The loop bench holds the boosted gates of the feedback switches and of
+       the next stage's input switches at their boosted level (0.6 V plus
+       vdda) through 1 Mohm, by the gate ports of mdac1_core and of the
+       stage networks, and prints the feedback switch's on-resistance beside
+       the margins.
+     - ota_loop prints fb_switch_ohm (a copy of the feedback bootstrap at the
+       same gate level and 20 uA) and fb_gate_v at every corner and
+       temperature; the operating point check fails every margin when a
+       summing node misses vcmi.
