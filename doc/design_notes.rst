@@ -110,3 +110,81 @@ and the fix that was taken.
        decisions, so the cause lies in what only the whole converter has:
        the shared phase lines, taps and references, or the later stages.
      - Open. The ramp row stands in signoff/pending.
+
+1.2 Blocks at the corners
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Once ota_loop loaded the OTAs with their own networks (mdac1_core in
+       its amplify state, the next stage sampling, its comparators
+       tracking), the gain margin of the stage-1 loop fell from 6.1 dB to
+       4.4 dB at tt and 3.3 dB at ff 85 C. Phase margin stayed near 80
+       degrees.
+     - Above the 143 MHz crossover the loop gain flattens near -5 dB and
+       peaks at 0.7 GHz, where its phase has passed -180 degrees. The peak
+       belongs to the inner loop that Cc closes from the output through the
+       NMOS cascode source f1, and it follows the cascode's length. Runs of
+       the stage-1 and stage-2 loops alone at tt 27 C: 300 ohm in series with
+       Cc gave 0.7 dB and 700 ohm an unstable loop, 50 fF more on x1 gave
+       4.1 dB, 100 fF more on f1 4.4 dB, a second stage twice as wide 4.5 dB.
+       At ff -20 C a cascode of 0.7 um gave 6.5 dB and one of 0.5 um 8.5 dB,
+       while the width at 1 um did not help (3.6 dB at 54 um, 2.5 dB at
+       13.5 um).
+     - NMOS cascodes (mcn1, mcn2) of ota1 and ota2 at 0.5 um. They cost
+       1.2 dB of DC gain (71.95 dB at ff 85 C), which the input pair wins
+       back at 0.25 um (ota1, 125 um) and 0.3 um (ota2, 75 um). The longer
+       pair of ota2 took stage 3's loop bandwidth to 84 MHz at ss, so ota2's
+       Cc is 0.34 pF instead of 0.4 pF.
+   * - With the real networks in ota_loop, the operating point took 2000 to
+       9000 Newton iterations, and at ss -20 C (source stepping) and at tt
+       -20 C (a later circuit state, gmin and source stepping) it fell
+       through to the pseudo-transient, which left the summing nodes at
+       0.62 V against vcmi at 0.3 V.
+     - Plain Newton iteration fails on the OTAs from the zero starting
+       point, with NaN at its first steps at -20 C; the 1 TH inductors that
+       give the floating summing nodes their level cannot settle in a
+       pseudo-transient. A resistor and inductor shunt that does settle
+       (10 kohm and 1 mH) needed about 3000 iterations an operating point,
+       and made the feedback-switch copy read wrong.
+     - The deck keeps gmin stepping first (optran 1 1 1) and reports every
+       figure as -1 when a summing node misses vcmi by 5 mV or more, so a
+       wrong operating point fails its rows. The operating point remains the
+       deck's weak point and its largest cost (three a run).
+   * - switch_sum_tau was 0.41 ns at ss against 0.3 ns.
+     - The 8 um summing-node switch of stage 1 is 340 ohm at ss -20 C with
+       vcmi at 0.25 to 0.35 V.
+     - 12 um (ng = 2): 0.222 ns at ss, 0.138 ns at tt, 0.110 ns at ff
+       (switches bench). The summing node gains about 2 fF of junction.
+   * - switch_cmfb_tau was 1.18 ns at ss against 0.3 ns.
+     - The CMFB refresh gates (1 um NMOS, 2 um PMOS, 0.5 um long) are
+       11.8 kohm at mid-rail at ss -20 C.
+     - Attempt 1: five times wider (5 um and 10 um in ota1, 2.5 um and 5 um
+       in ota2) gave 0.202 ns at ss and 0.098 ns at ff, but with them the
+       ota_loop operating point failed at tt -20 C (above), so they were
+       taken out again and the row stays pending.
+   * - In the ss converter run the stage thresholds were compressed: t5 - t3
+       read 0.0995 to 0.1036 V instead of 0.125 V, and t6 - t2 0.224 to
+       0.230 V instead of 0.250 V. The comparator bench, which feeds each tap
+       through 25 kohm to one comparator, read 5.2 mV of threshold error.
+     - Each comparator tracks its taps on two 12.2 fF capacitors and then
+       shorts their bottom plates, so every cycle it moves charge from t5 to
+       t3. At 20 MS/s that is a switched-capacitor resistor of about
+       8.2 Mohm a comparator, 0.51 Mohm for the 16 stage comparators, against
+       the 75 kohm that the 400 kohm ladder shows between t5 and t3. The
+       expected difference is about 109 mV at tt. Tap capacitors only smooth
+       the ripple, since the load is an average current.
+     - Not fixed yet. The taps bench (benches/taps.sp) puts the ladder, the
+       reference decoupling and all 19 comparators on the phase generator
+       and reads every stage comparator's threshold from a 4 mV staircase
+       once the taps have settled. At tt it needed more than 13 CPU-minutes
+       for one run, so it is not a row in the sign-off configuration; it is
+       run by hand from crossings/crossings.toml. The ladder that the
+       estimate above suggests (outer segments 46.3 kohm, t6 to t5
+       48.4 kohm, t5 to t4 59.6 kohm, 401 kohm in all at 1.35 uA) waits
+       for that bench's figures.
