@@ -182,8 +182,8 @@ and the fix that was taken.
      - Not fixed yet. The taps bench (benches/taps.sp) puts the ladder, the
        reference decoupling and all 19 comparators on the phase generator
        and reads every stage comparator's threshold from a 4 mV staircase
-       once the taps have settled. At tt it needed more than 13 CPU-minutes
-       for one run, so it is not a row in the sign-off configuration; it is
+       once the taps have settled. At tt it was stopped after 30 CPU-minutes
+       without an answer, so it is not a row in the sign-off configuration; it is
        run by hand from crossings/crossings.toml. The ladder that the
        estimate above suggests (outer segments 46.3 kohm, t6 to t5
        48.4 kohm, t5 to t4 59.6 kohm, 401 kohm in all at 1.35 uA) waits
