@@ -7,19 +7,21 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 * held residue linearly, by a*sin(wt) + b*cos(wt) at the sample's own time,
 * with a and b set by the paths from vdda through sampling, amplify and the
 * bias lines. A run of three samples sees only three phases of the 3 MHz
-* sine, so it is made with the sine and again with the cosine, each compared
-* with a run without ripple, and sqrt(a^2 + b^2) is the shift at the worst
-* phase. The only slow path, vcmi (about 30 ns), is common mode at the
-* summing nodes, so the first sample is already measured.
+* sine, so it is made with the sine and again with the sine started a
+* quarter period later, each compared with a run without ripple, and
+* sqrt(a^2 + b^2) is the shift at the worst phase. Both sines start at a
+* zero crossing, so every run starts from the same operating point, and the
+* clock starts 200 ns later, after the slowest supply path (vcmi, about
+* 30 ns) has settled.
 .include $ROOT/benches/stage1_bench.inc
 * trtol 20 as in settling.sp, where it moved the residues by at most 2 uV
 .options klu trtol=20
-.param ripple=0.02 phase=0
+.param ripple=0.02 delay=0
 
 * ------------------------------------------------------------------------------
 * supplies and references
 * ------------------------------------------------------------------------------
-VDDA vdda 0 SIN({vdd} {ripple} 3meg 0 0 {phase})
+VDDA vdda 0 SIN({vdd} {ripple} 3meg {delay} 0 0)
 VDDD vddd 0 {vddd}
 VREFP refp_src 0 0.85
 VREFN refn_src 0 0.35
@@ -35,14 +37,14 @@ RVCM  vcm_src  vcm  25
 * phase generator is then solved inside one long step.
 VCLK clk_src 0 PWL(
 + 0        0
-+ 5n       0       5.1n     {vddd}
-+ 30n      {vddd}  30.1n    0
-+ 55n      0       55.1n    {vddd}
-+ 80n      {vddd}  80.1n    0
-+ 105n     0       105.1n   {vddd}
-+ 130n     {vddd}  130.1n   0
-+ 155n     0       155.1n   {vddd}
-+ 180n     {vddd}  180.1n   0)
++ 205n     0       205.1n   {vddd}
++ 230n     {vddd}  230.1n   0
++ 255n     0       255.1n   {vddd}
++ 280n     {vddd}  280.1n   0
++ 305n     0       305.1n   {vddd}
++ 330n     {vddd}  330.1n   0
++ 355n     0       355.1n   {vddd}
++ 380n     {vddd}  380.1n   0)
 RCLK clk_src clk 50
 
 * ------------------------------------------------------------------------------
@@ -50,12 +52,12 @@ RCLK clk_src clk 50
 * ------------------------------------------------------------------------------
 VSP vsp 0 PWL(
 + 0       0.6000
-+ 49.5n   0.6000  50.5n   0.8450
-+ 99.5n   0.8450  100.5n  0.3550)
++ 249.5n  0.6000  250.5n  0.8450
++ 299.5n  0.8450  300.5n  0.3550)
 VSN vsn 0 PWL(
 + 0       0.6000
-+ 49.5n   0.6000  50.5n   0.3550
-+ 99.5n   0.3550  100.5n  0.8450)
++ 249.5n  0.6000  250.5n  0.3550
++ 299.5n  0.3550  300.5n  0.8450)
 RINP vsp vinp 50
 RINN vsn vinn 50
 
@@ -66,10 +68,11 @@ set wr_singlescale
 set wr_vecnames
 let lsb = 1/1024
 
-* sample k ends its amplify phase at p2e falling edge k + 2
+* the clock starts at 205 ns, and sample k ends its amplify phase at p2e
+* falling edge k + 2
 
 * sine
-tran 0.1n 158n 0 0.5n
+tran 0.1n 358n 0 0.5n
 wrdata psrr_sine.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
 meas tran sine0 find o1d when v(p2e)=0.55 fall=2
@@ -79,23 +82,23 @@ set sine1 = $&sine1
 meas tran sine2 find o1d when v(p2e)=0.55 fall=4
 set sine2 = $&sine2
 
-* cosine
-alterparam phase=90
+* sine a quarter period later
+alterparam delay=83.333n
 reset
-tran 0.1n 158n 0 0.5n
-wrdata psrr_cosine.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
+tran 0.1n 358n 0 0.5n
+wrdata psrr_quarter.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
-meas tran cosine0 find o1d when v(p2e)=0.55 fall=2
-set cosine0 = $&cosine0
-meas tran cosine1 find o1d when v(p2e)=0.55 fall=3
-set cosine1 = $&cosine1
-meas tran cosine2 find o1d when v(p2e)=0.55 fall=4
-set cosine2 = $&cosine2
+meas tran quarter0 find o1d when v(p2e)=0.55 fall=2
+set quarter0 = $&quarter0
+meas tran quarter1 find o1d when v(p2e)=0.55 fall=3
+set quarter1 = $&quarter1
+meas tran quarter2 find o1d when v(p2e)=0.55 fall=4
+set quarter2 = $&quarter2
 
 * no ripple
 alterparam ripple=0
 reset
-tran 0.1n 158n 0 0.5n
+tran 0.1n 358n 0 0.5n
 wrdata psrr_quiet.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
 meas tran quiet0 find o1d when v(p2e)=0.55 fall=2
@@ -103,9 +106,9 @@ meas tran quiet1 find o1d when v(p2e)=0.55 fall=3
 meas tran quiet2 find o1d when v(p2e)=0.55 fall=4
 
 let shift = 0
-let shift = max(shift, sqrt(($sine0 - quiet0)^2 + ($cosine0 - quiet0)^2))
-let shift = max(shift, sqrt(($sine1 - quiet1)^2 + ($cosine1 - quiet1)^2))
-let shift = max(shift, sqrt(($sine2 - quiet2)^2 + ($cosine2 - quiet2)^2))
+let shift = max(shift, sqrt(($sine0 - quiet0)^2 + ($quarter0 - quiet0)^2))
+let shift = max(shift, sqrt(($sine1 - quiet1)^2 + ($quarter1 - quiet1)^2))
+let shift = max(shift, sqrt(($sine2 - quiet2)^2 + ($quarter2 - quiet2)^2))
 let residue_shift_mv = 1e3 * shift
 let residue_shift_lsb = shift / 2 / lsb
 echo "residue_shift_mv = $&residue_shift_mv"
