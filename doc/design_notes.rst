@@ -125,3 +125,39 @@ and the fix that was taken.
        with ``wr_vecnames`` and ``wr_singlescale`` set, as the converter
        deck does.
      - The settling and psrr decks set both before their transients.
+   * - ``make check`` of the first cut took about 310 CPU-minutes, over
+       the 150 that CI on a 2-core machine allows.
+     - Every operating point ran a 2 us pseudo-transient at 1 ns steps,
+       which the comparator bench repeats before each 4 ns transient of its
+       threshold search. The settling and psrr benches ran long reference
+       transients (1.85 and 1.0 us) on the whole of stage 2 with its OTA.
+       The converter spends 70% of its time points in the 3 ns after each
+       clk edge.
+     - The pseudo-transient start is 200 ns. Settling runs once, with its
+       settled samples at the end of the same transient, and psrr runs
+       three samples with the sine, the cosine and no ripple. Both load
+       stage 1 with stage 2's sampling network and comparators only. The
+       converter deck uses KLU. The converter still takes about 36
+       CPU-minutes a corner, which stays open.
+   * - The first short psrr bench gave 0.042 LSB at ss, against 0.0012 LSB
+       from the long bench of the first cut, with 74 uV of the shift at the
+       first sample (residue 0).
+     - Its second ripple run was a cosine, which starts at vdd + 20 mV, so
+       that run began from another operating point than the sine and the
+       quiet runs, and the first samples carried the difference.
+     - Both ripple runs start at a zero crossing (the second a quarter
+       period later, through the source's delay), so every run starts from
+       the same operating point, and the clock starts at 205 ns, when both
+       ripples have run for over four time constants of vcmi. psrr at ss
+       is then 0.0138 LSB, most of it at the +0.48 V residue.
+   * - The short settling bench gave 0.081 LSB at ss, 85 C and 0.101 LSB
+       on mismatch sample 3 at tt, against 0.0058 and 0.023 LSB from the
+       long bench of the first cut.
+     - Its measured samples followed the start after one sample, and their
+       settled references came 140 ns later in the same run. Both measured
+       residues of mismatch sample 3 lay 0.1 to 0.2 mV below their
+       references with the same sign, which is a drift of the offset after
+       the start. Incomplete settling would have opposite signs for the two
+       polarities.
+     - Two more warm-up samples ahead of the measured ones. At ss, 85 C the
+       error is then 0.0005 LSB.

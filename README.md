@@ -24,18 +24,21 @@ areas and estimated wire loads. Nothing is drawn yet.
 ## 1 Results
 
 The table below gives every row of the sign-off configuration with its worst
-figure over the runs of its bench. Each figure comes from `signoff run
-signoff/roan.toml` (`make check`) on revision fa971cc, which differs from this
-one only in the phase generator rows' stated reason and the documents, on the schematic netlists
-with junction areas and estimated wire loads (no layout is extracted yet), at
-the corner and temperature named under Where. Rows that are not met are listed
-in signoff/pending with their reasons.
+figure over the runs of its bench, on the schematic netlists with junction
+areas and estimated wire loads (no layout is extracted yet), at the corner
+and temperature named under Where. The rows of the converter, settling and
+psrr benches come from `signoff sim` of each bench at every corner and
+sample on this revision, with its PWL clocks, clock guard and 200 ns
+pseudo-transient start. The other rows come from `signoff run
+signoff/roan.toml` (`make check`) on revision fa971cc, whose benches differ
+from these only in the 2 us pseudo-transient start. Rows that are not met
+are listed in signoff/pending with their reasons.
 
 | Row | Bench | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | function_typical | converter | at most 1.5 | 0.5948 | LSB | tt | met on the schematic |
-| ramp | converter | at most 1.5 | 85.834 | LSB | ss | missed on the schematic |
-| power | converter | at most 14 | 4.9413 | mW | tt | met on the schematic |
+| ramp | converter | at most 1.5 | 0.5948 | LSB | tt, ff | met on the schematic |
+| power | converter | at most 14 | 4.9414 | mW | tt | met on the schematic |
 | agreement | converter | at most 2 |  | LSB |  | not measured |
 | settling | settling | at most 0.25 | 0.0058368 | LSB | ff temp=85 | met on the schematic |
 | ota_gain | ota_loop | at least 72 | 73.714 | dB | ff temp=85 | met on the schematic |
@@ -79,11 +82,50 @@ in signoff/pending with their reasons.
 
 The phasegen rows were measured by the same bench and corners in a run of the
 phase generator rows alone, after the full run had stopped on a configuration
-error in them (their deck uses vddd only, which the rows now state). The
-whole-converter run at tt takes about 50 CPU-minutes of ngspice time (49
-minutes of user time at tt before the last bootstrap change, about 53 minutes
-of process time in the full run of this revision). The converter bench allows
-90 minutes a run. The full `make check` took 82 minutes on an 8-core machine.
+error in them (their deck uses vddd only, which the rows now state).
+
+### 1.1 CPU time
+
+CI must finish within 120 minutes of wall time on a machine that may have
+only 2 cores, so `make check` must stay within 150 CPU-minutes for the rows
+that exist now. The table below gives each bench's runs in `make check`
+(corners times temperatures, mismatch samples, and the planted fault's
+reruns of ota_loop at every corner and temperature) and its CPU time. A run's
+time is the user plus system time of `signoff sim` with one core, measured
+at tt with /usr/bin/time on an 8-core machine (`nproc` 8) that other jobs
+shared, which spreads repeated runs by up to 20%.
+
+| Bench | Rows | Runs | CPU-min a run | CPU-min in make check |
+|---|---|---|---|---|
+| converter | function_typical, ramp, power, agreement | 3 | 37.1 tt, 37.8 ss, 35.5 ff | 110 |
+| settling | settling, settling_mismatch | 9 | 3.5 (ss, 85 C) | 31 |
+| psrr | psrr, psrr_mismatch | 6 | 6.0 (ss) | 36 |
+| comparator | comparator_threshold, comparator_undecided, comparator_decision, comparator_dac_wrong, comparator_q_hold | 3 | 4.5 | 13.4 |
+| phasegen | phase_gap_min, phase_gap_max, phase_early_min, phase_early_max | 3 | 2.8 | 8.4 |
+| stress | bootstrap_stress | 3 | 1.6 | 4.9 |
+| switches | switch_boot_resistance, switch_sum_tau, switch_dac_tau, switch_cmfb_tau, switch_comparator_tau | 3 | 0.76 | 2.3 |
+| ota_loop | ota_gain, ota_phase_margin, ota2_phase_margin, cm_phase_margin, ota_loop_bw, ota2_loop_bw, ota2_gain, ota3_phase_margin, ota_gain_margin, ota1_cm_level, ota2_cm_level | 6 and 6 fault reruns | 0.24 | 2.9 |
+| startup | bias_startup | 6 | 0.09 | 0.6 |
+| unit tests | | 1 | 0.8 | 0.8 |
+| total | | | | 211 |
+
+The total is over the 150 CPU-minutes that CI allows, and the converter
+takes most of it. The settling and psrr benches went from 8.5 and 17
+CPU-minutes a run to 3.5 and 6.0, and the 200 ns pseudo-transient start
+took the comparator bench from 7.1 to 4.5 and the switches from 2.0 to
+0.76 CPU-minutes at tt.
+
+The converter runs 74 clock cycles at reltol 1e-3 and trtol 20, and about
+70% of its 194 time points a cycle fall in the 3 ns after each
+clk edge, where the phase generator, the bootstraps and 19 comparator
+latches switch one after the other. About a quarter of its time points are
+rejected. They are truncation-error rejections, not Newton failures, as a
+330 ns run took the same 7911 iterations with itl4 at 10 and at 40, and the
+step cuts that follow them gather in the same windows after the edges. trtol 7 instead of 20 raised
+both the accepted (1273 to 2090) and the rejected points (474 to 842) of
+that run. The PWL clock costs nothing against the PULSE clock (the same 7911
+iterations), KLU had saved 12% on a 13-cycle run, and the 200 ns
+pseudo-transient start saved 10% at ss (42.2 to 37.8 CPU-minutes).
 
 ## 2 Use
 
@@ -98,6 +140,15 @@ typical, and prints the codes (build/signoff/roan.sim.converter/spec/converter/t
 and the error:
 
     make converter
+
+The converter's clock and ramp are PWL sources in tests/cases/ramp64.inc,
+which tests/cases/gen_ramp.py writes (`make tests/cases/ramp64.inc`). The
+clock lists every corner of its edges, because a PULSE clock lost the
+breakpoint at the end of an edge at the converter deck's tolerances. The
+converter, settling and psrr runs pass a clock guard (post/clock_guard.py),
+which refuses a run with a time step over 0.2 ns within 2.5 ns after any
+clk edge, or with a comparator strobe (stb1, stb2) that does not rise after
+its short (sh1, sh2) once in every other half period.
 
 The tests (the project's own tests, then `signoff run` on each configuration
 in signoff/, then the pending list):
@@ -115,9 +166,9 @@ The sources are arranged as follows.
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file: bootstrap, ota1, ota2, comparator, mdac1_sc, mdac2_sc, mdac3_sc, phasegen, ladder, bias, refdecap, and the levels above (mdac, stage, flash, roan) |
-| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen |
+| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen, and the stage-1 testbench that settling and psrr share |
 | rtl/ | Correction logic (SystemVerilog) |
-| post/ | Converter post step: raw bits at the logic's capture edges, RTL in Icarus, error and codes |
+| post/ | Converter post step (raw bits at the logic's capture edges, RTL in Icarus, error and codes) and the clock guard of the converter, settling and psrr runs |
 | signoff/ | Sign-off configuration, the locked limits copy and the pending list |
-| tests/ | Tests of the post step and the logic, and planted faults |
+| tests/ | Tests of the post step, the clock guard and the logic, planted faults, and in tests/cases the converter's clock and ramp with their generator |
 | doc/ | Design review and design notes |
