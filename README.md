@@ -27,9 +27,9 @@ The table below gives every row of the sign-off configuration with its worst
 figure over the runs of its bench, on the schematic netlists with junction
 areas and estimated wire loads (no layout is extracted yet), at the corner
 and temperature named under Where. The rows of the converter, settling and
-psrr benches come from `signoff sim` of each bench at every corner and
-sample on this revision, with its PWL clocks, clock guard and 200 ns
-pseudo-transient start. The other rows come from `signoff run
+psrr benches come from `signoff sim` of each bench on this revision, with
+its PWL clocks, clock guard and 200 ns pseudo-transient start, at the
+corners and samples that the Status column names. The other rows come from `signoff run
 signoff/roan.toml` (`make check`) on revision fa971cc, whose benches differ
 from these only in the 2 us pseudo-transient start. Rows that are not met
 are listed in signoff/pending with their reasons.
@@ -40,10 +40,10 @@ are listed in signoff/pending with their reasons.
 | ramp | converter | at most 1.5 | 0.5948 | LSB | tt, ff | met on the schematic |
 | power | converter | at most 14 | 4.9414 | mW | tt | met on the schematic |
 | agreement | converter | at most 2 |  | LSB |  | not measured |
-| settling | settling | at most 0.25 | 0.0058368 | LSB | ff temp=85 | met on the schematic |
+| settling | settling | at most 0.25 | 0.0010752 | LSB | tt temp=85 | met on the schematic at tt and ss 85 C, not yet run at ss -20 C and ff |
 | ota_gain | ota_loop | at least 72 | 73.714 | dB | ff temp=85 | met on the schematic |
 | ota_phase_margin | ota_loop | at least 60 | 76.744 | deg | ss temp=-20 | met on the schematic |
-| psrr | psrr | at most 0.5 | 0.0011583 | LSB | ss | met on the schematic |
+| psrr | psrr | at most 0.5 | 0.013767 | LSB | ss | met on the schematic at tt and ss, not yet run at ff |
 | ota2_phase_margin | ota_loop | at least 60 | 75.69 | deg | ss temp=85 | met on the schematic |
 | cm_phase_margin | ota_loop | at least 45 | 78.196 | deg | ff temp=85 | met on the schematic |
 | bias_startup | startup | at most 10 | 0.18335 | us | ss temp=85 | met on the schematic |
@@ -62,8 +62,8 @@ are listed in signoff/pending with their reasons.
 | ota_gain_margin | ota_loop | at least 6 | 4.152 | dB | ff temp=-20 | missed on the schematic |
 | ota1_cm_level | ota_loop | at least -10, at most 10 | 4.2926 | mV | ss temp=85 | met on the schematic |
 | ota2_cm_level | ota_loop | at least -10, at most 10 | 3.0173 | mV | ff temp=85 | met on the schematic |
-| settling_mismatch | settling | at most 0.25 | 0.023142 | LSB | tt sample 3 | met on the schematic |
-| psrr_mismatch | psrr | at most 0.5 | 0.006656 | LSB | tt sample 3 | met on the schematic |
+| settling_mismatch | settling | at most 0.25 | 0.019251 | LSB | tt sample 3 | met on the schematic |
+| psrr_mismatch | psrr | at most 0.5 | 0.013945 | LSB | tt sample 1 | met on the schematic on samples 1 and 2, sample 3 not yet run |
 | comparator_threshold | comparator | at most 50 | 5.1875 | mV | ss | met on the schematic |
 | comparator_undecided | comparator | at most 0 | 0 |  | tt | met on the schematic |
 | comparator_decision | comparator | at most 0.5 | 0.65477 | ns | ss | missed on the schematic |
