@@ -161,3 +161,12 @@ and the fix that was taken.
        polarities.
      - Two more warm-up samples ahead of the measured ones. At ss, 85 C the
        error is then 0.0005 LSB.
+   * - psrr gives 0.098 LSB on mismatch sample 3 at tt, against 0.0067 LSB
+       from the long bench of the first cut (0.014 and 0.009 LSB on samples
+       1 and 2).
+     - Not yet found. The supply differs by up to 28 mV between the two
+       ripple runs when the clock starts, so the offset drift after the
+       start, which settling showed on the same sample, may differ between
+       the runs.
+     - Open. Warm-up samples ahead of the measured ones, as in settling,
+       are the next step.

@@ -63,7 +63,7 @@ are listed in signoff/pending with their reasons.
 | ota1_cm_level | ota_loop | at least -10, at most 10 | 4.2926 | mV | ss temp=85 | met on the schematic |
 | ota2_cm_level | ota_loop | at least -10, at most 10 | 3.0173 | mV | ff temp=85 | met on the schematic |
 | settling_mismatch | settling | at most 0.25 | 0.019251 | LSB | tt sample 3 | met on the schematic |
-| psrr_mismatch | psrr | at most 0.5 | 0.013945 | LSB | tt sample 1 | met on the schematic on samples 1 and 2, sample 3 not yet run |
+| psrr_mismatch | psrr | at most 0.5 | 0.097862 | LSB | tt sample 3 | met on the schematic |
 | comparator_threshold | comparator | at most 50 | 5.1875 | mV | ss | met on the schematic |
 | comparator_undecided | comparator | at most 0 | 0 |  | tt | met on the schematic |
 | comparator_decision | comparator | at most 0.5 | 0.65477 | ns | ss | missed on the schematic |
