@@ -43,7 +43,8 @@ check: test signoff pending
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff:
+# the drawn stage 1 is built from its script before any sign-off run
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -113,10 +113,14 @@ Xctn    sn     trk    cap_cmim w={cs} l={cs}
 * switches on, and the DAC at D = 0 (half a of each side on refp, half b on
 * refn). Port order after ibias: ps psb pse bgs pgs pa pab bga pga, then the
 * DAC enables lup lupb ldn ldnb hup hupb hdn hdnb.
-* The summing nodes float in this phase. A 1 TH inductor to vcmi gives them
-* the level that the sampling phase leaves (vcmi) and is open above 1 Hz
-* (6 Tohm at the 10 Hz start of the sweep), far below the loop's poles. The
-* stage-1 summing nodes are reached by their names inside mdac1_core.
+* The summing nodes float in this phase. A 1 TH inductor gives them the
+* level that the sampling phase leaves (vcmi) and is open above 1 Hz (6 Tohm
+* at the 10 Hz start of the sweep), far below the loop's poles. It ends on
+* vcmi plus half the differential output, so the OTA sits in a DC loop of its
+* own: with both inputs tied to vcmi it would be an open-loop amplifier of
+* 73 dB at its operating point, whose balanced solution Newton and gmin
+* stepping miss at tt -20 C. The stage-1 summing nodes are reached by their
+* names inside mdac1_core.
 
 * a: stage 1, differential, opened at the OTA's output pins
 Xa      va     va     wap    wan    oap    oan    refp   refn   vcm    vcmi   iba
@@ -125,8 +129,10 @@ Xa      va     va     wap    wan    oap    oan    refp   refn   vcm    vcmi   ib
 Rva     vcm    va     50
 Rgfa    vbst   gfa    1meg
 Rgfna   vbst   gfna   1meg
-Lsap    xa.sump vcmi  1e12
-Lsan    xa.sumn vcmi  1e12
+Lsap    xa.sump ndcap 1e12
+Edap    ndcap vcmi  oap oan 0.5
+Lsan    xa.sumn ndcan 1e12
+Edan    ndcan vcmi  oan oap 0.5
 Vsa1    oap    wap    dc 0 ac 0
 Vsa2    oan    wan    dc 0 ac 0
 Ija1    0      oap    dc 0 ac 0
@@ -143,8 +149,10 @@ Xnb     vb     vb     sbp    sbn    obp    obn    refp   refn   vcmi
 Rvb     vcm    vb     50
 Rgfb    vbst   gfb    1meg
 Rgfnb   vbst   gfnb   1meg
-Lsbp    sbp    vcmi   1e12
-Lsbn    sbn    vcmi   1e12
+Lsbp    sbp    ndcbp 1e12
+Edbp    ndcbp vcmi  cbp cbn 0.5
+Lsbn    sbn    ndcbn 1e12
+Edbn    ndcbn vcmi  cbn cbp 0.5
 Vsb1    cbp    obp    dc 0 ac 0
 Vsb2    cbn    obn    dc 0 ac 0
 Ijb1    0      cbp    dc 0 ac 0
@@ -159,8 +167,10 @@ Xnc     vc     vc     scp    scn    wcp    wcn    refp   refn   vcmi
 Rvc     vcm    vc     50
 Rgfc    vbst   gfc    1meg
 Rgfnc   vbst   gfnc   1meg
-Lscp    scp    vcmi   1e12
-Lscn    scn    vcmi   1e12
+Lscp    scp    ndccp 1e12
+Edcp    ndccp vcmi  ocp ocn 0.5
+Lscn    scn    ndccn 1e12
+Edcn    ndccn vcmi  ocn ocp 0.5
 Vsc1    ocp    wcp    dc 0 ac 0
 Vsc2    ocn    wcn    dc 0 ac 0
 Ijc1    0      ocp    dc 0 ac 0
@@ -177,8 +187,10 @@ Xnd     vd     vd     sdp    sdn    odp    odn    refp   refn   vcmi
 Rvd     vcm    vd     50
 Rgfd    vbst   gfd    1meg
 Rgfnd   vbst   gfnd   1meg
-Lsdp    sdp    vcmi   1e12
-Lsdn    sdn    vcmi   1e12
+Lsdp    sdp    ndcdp 1e12
+Eddp    ndcdp vcmi  cdp cdn 0.5
+Lsdn    sdn    ndcdn 1e12
+Eddn    ndcdn vcmi  cdn cdp 0.5
 Vsd1    cdp    odp    dc 0 ac 0
 Vsd2    cdn    odn    dc 0 ac 0
 Ijd1    0      cdp    dc 0 ac 0
@@ -193,8 +205,10 @@ Xne     ve     ve     sep    sen    wep    wen    refp   refn   vcmi
 Rve     vcm    ve     50
 Rgfe    vbst   gfe    1meg
 Rgfne   vbst   gfne   1meg
-Lsep    sep    vcmi   1e12
-Lsen    sen    vcmi   1e12
+Lsep    sep    ndcep 1e12
+Edep    ndcep vcmi  oep oen 0.5
+Lsen    sen    ndcen 1e12
+Eden    ndcen vcmi  oen oep 0.5
 Vse1    oep    wep    dc 0 ac 0
 Vse2    oen    wen    dc 0 ac 0
 Ije1    0      oep    dc 0 ac 0

@@ -158,8 +158,10 @@ plan as it was written.
 3 Review of the remaining plan
 ==============================
 
-The review of the plan for the drawn stage 1 found the case below, among
-others that concern the layout, the model and the CPU budget.
+The plan for the drawn stage 1, the model, the logic flow and the CPU budget
+was reviewed after the first landing, against the landed first cut and the
+sign-off command's behaviour. The cases below held for the plan as it was
+written.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +172,19 @@ others that concern the layout, the model and the CPU budget.
      - Failing case
      - Fix
      - Covered by
+   * - T1
+     - major
+     - A joined stage-1 cell offers no point at which the loop can be opened.
+       Two schematic ports on one net are tied by the sign-off, which shorts
+       the injection source, while ports that the layout joins and the
+       schematic keeps apart stop the extraction. A gap left open in the
+       layout loses the output wire of S1 again.
+     - The layout script draws two cells from one description. mdac1_core
+       leaves the loop open at the OTA's output pins, ahead of the output
+       wires. mdac1 is the same core with the Metal3 straps that close it.
+     - LVS of both cells in the analog configuration (mdac1.toml); ota_loop
+       on the extraction of mdac1_core, settling, psrr and converter on the
+       extraction of mdac1.
    * - T2
      - major
      - With static phases the bootstraps never precharge and lift, so in an
@@ -186,3 +201,34 @@ others that concern the layout, the model and the CPU budget.
        same gate level and 20 uA) and fb_gate_v at every corner and
        temperature; the operating point check fails every margin when a
        summing node misses vcmi.
+   * - T3
+     - major
+     - A fault patched into ota1 never reaches the extracted stage 1, so the
+       planted OTA fault stops being caught once the layout is in. A model
+       fault in the drawn capacitor array fails the same way.
+     - The OTA fault moves to ota2 (Cc on the wrong node), which stays
+       schematic. The layout fault patches the layout script and is caught
+       by LVS.
+     - Faults check of roan.toml (ota2_cc_wrong_node on ota2_phase_margin)
+       and of mdac1.toml (mdac1_unit_wrong_plate on LVS). The model fault is
+       not built yet and stands in signoff/pending.
+   * - T4
+     - major
+     - The converter is a deck with a post step, and the sign-off writes the
+       model, corner and seed header only for command benches, so the post
+       cannot run block decks for the model's parameters.
+     - The converter becomes a command bench that runs the converter deck,
+       the short block decks and the model.
+     - Not built yet. The model and the agreement row stand in
+       signoff/pending.
+   * - T5
+     - fatal on 2 cores
+     - The per-run figures of the plan add up to 250 to 275 CPU-minutes with
+       the model fault over nine sndr runs, the analog configuration and the
+       40 MS/s run, which is 125 to 138 minutes on 2 cores.
+     - A budget of 200 CPU-minutes, with the converter at about 25 a
+       corner, settling and psrr shortened, the model fault aimed at a row at
+       tt alone and the 40 MS/s run in CI only if the total allows.
+     - CPU of make check recorded with the core count in the README at each
+       landing. The present total is over the budget and stands in
+       signoff/pending (ci_cpu); the model half is not built yet.
