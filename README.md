@@ -17,9 +17,13 @@ refn = 0.35 V. 1 LSB is 0.977 mV.
   [bias]─► ib1..ib8, vcmi, vcmc      refp,refn,vcm ─►[ladder, refdecap]
 ```
 
-This is a first cut on transistors. Every analog block is a hand-written SPICE
-subcircuit on the kit's devices, simulated from its schematic with junction
-areas and estimated wire loads. Nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+Stage 1 (ota1 with its CMFB, the bootstrapped switches, the summing-node and
+DAC switches and the common-centroid MIM array) is drawn by a klayout.db
+script (layout/mdac1.py, described in doc/mdac1_layout.rst), and its
+capacitance-only extraction is what the stage-1 benches and the converter
+simulate. Every other block is simulated from its schematic with junction
+areas and estimated wire loads.
 
 ## 1 Results
 
@@ -165,10 +169,12 @@ The sources are arranged as follows.
 
 | Path | Contents |
 |---|---|
-| circuits/ | One block a file: bootstrap, ota1, ota2, comparator, mdac1_sc, mdac2_sc, mdac3_sc, phasegen, ladder, bias, refdecap, and the levels above (mdac, stage, flash, roan) |
-| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen, and the stage-1 testbench that settling and psrr share |
+| circuits/ | One block a file: bootstrap, ota1, ota2, comparator, mdac1_sc, mdac2_sc, mdac3_sc, phasegen, ladder, bias, refdecap, the drawn cells' views mdac1_core and mdac1, and the levels above (mdac, stage, flash, roan) |
+| layout/ | Layout script of the drawn stage 1 (`make layout` writes build/layout/mdac1_core.gds and mdac1.gds) |
+| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen, the stage-1 testbench that settling and psrr share, the drawn stage's own mdac1_idle, and taps and dip, which run by hand from the crossings configuration |
 | rtl/ | Correction logic (SystemVerilog) |
 | post/ | Converter post step (raw bits at the logic's capture edges, RTL in Icarus, error and codes) and the clock guard of the converter, settling and psrr runs |
-| signoff/ | Sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | Sign-off configurations (roan.toml of kind models, mdac1.toml of kind analog for the drawn stage), the locked limits copy and the pending list |
+| crossings/ | Configuration of the block benches at the crossings of the ranges, run by `make crossings` outside CI, and its record |
 | tests/ | Tests of the post step, the clock guard and the logic, planted faults, and in tests/cases the converter's clock and ramp with their generator |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, the drawn stage 1 and its layout plot with the plot's generator |
