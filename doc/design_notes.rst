@@ -308,3 +308,33 @@ and the fix that was taken.
        estimate above suggests (outer segments 46.3 kohm, t6 to t5
        48.4 kohm, t5 to t4 59.6 kohm, 401 kohm in all at 1.35 uA) waits
        for that bench's figures.
+   * - After the stage-1 views were split into device-only subcircuits and
+       wrappers for LVS, the ota_loop operating point failed at tt -20 C
+       (Newton, dynamic and true gmin stepping and source stepping), and the
+       transient fallback left the summing nodes 363 mV from vcmi. The same
+       netlist converged at 85 C. Tighter gmin, rshunt and more stepping did
+       not help.
+     - The summing nodes were tied to vcmi by 1 TH inductors, which are
+       shorts at DC, so every OTA sat open-loop at DC with both inputs on
+       vcmi. Its only solution is the balanced point of a 73 dB amplifier,
+       which Newton reaches or misses depending on the order of the
+       equations.
+     - Each inductor ends on vcmi plus half the differential output of its
+       OTA, with the sign of negative feedback, so the OTA is in a DC loop of
+       its own. The inductors stay open above 1 Hz. The schematic then
+       converged at tt -20 C by dynamic gmin stepping with the summing nodes
+       within 0.4 uV of vcmi. On the extracted mdac1_core the operating point
+       still fails at tt and ss -20 C, so ota_loop keeps the schematic
+       mdac1_core and that item stays in signoff/pending.
+   * - At the start of amplify the summing nodes of stages 3 to 8 dipped to
+       -0.14 to -0.18 V at ss in the converter, which forward-biases the
+       junctions of the summing switches.
+     - The summing node follows the output's first step through Cf and Cs
+       before the OTA answers.
+     - Bounded, not changed. The dip bench (stages 2 to 4 from the phase
+       generator, crossings configuration, schematic) at ff, 85 C, where the
+       junctions leak most, gives a lowest summing-node level of -76 mV in
+       stages 3 and 4 and +44 mV in stage 2 (dip bench, ff, schematic). At
+       76 mV of forward bias a junction carries about 11 times its
+       saturation current, and the ramp converts within 0.59 LSB at ff on
+       the schematic.
