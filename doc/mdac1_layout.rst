@@ -135,53 +135,40 @@ of Metal4 leads, which pass under the capacitors below it.
 4 Results
 =========
 
-The figures below come from ``signoff run signoff/mdac1.toml`` on the output
-of ``make layout`` (DRC in the kit's KLayout deck, LVS and capacitance-only
-extraction by Magic and netgen, couplings read from the extracted netlists).
+The figures below come from ``signoff run signoff/mdac1.toml`` in the CI run
+of this revision, on the output of ``make layout`` (DRC in the kit's KLayout
+deck, LVS and capacitance-only extraction by Magic and netgen). The wiring
+and coupling figures are read from the extracted netlist of mdac1 that the
+configuration's own row simulated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 30
 
    * - Item
-     - mdac1_core
-     - mdac1
+     - mdac1 (mdac1_core alike)
    * - Size
-     - 566.6 x 139.0 um
-     - 566.6 x 139.0 um
+     - 568.7 x 139.0 um
    * - Area (signoff figure)
-     - 78740 um2
-     - 78740 um2
-   * - DRC errors
-     - 0
-     - 0
-   * - LVS
-     - match
-     - match
+     - 79031 um2
+   * - DRC errors, LVS
+     - 0, match for both cells
    * - Extracted wiring capacitance
-     - 2422.5 fF
-     - 2422.7 fF
+     - 2435.7 fF (mdac1_core 2435.5 fF)
    * - Wiring capacitance of sump, sumn
-     - 71.0, 67.0 fF
-     - 71.0, 67.0 fF
+     - 74.4, 70.2 fF
    * - sump to sumn
      - 7.3 fF
-     - 7.3 fF
-   * - Wiring capacitance of the outputs
-     - outp 31.4, oap 101.8, outn 28.8, oan 102.4 fF
-     - outp 133.2, outn 131.3 fF
+   * - Wiring capacitance of the outputs outp, outn
+     - 134.1, 131.2 fF
    * - Output to its own summing node (outp to sump, outn to sumn)
-     - 0.022, 0.022 fF (oap to sump 0.024 fF)
-     - 0.046, 0.022 fF
+     - 0.047, 0.022 fF
    * - Output to the other summing node (outp to sumn, outn to sump)
-     - 0.022, 0.022 fF
      - 0.024, 0.022 fF
    * - Wiring capacitance of the folding nodes f1, f2
-     - 69.1, 71.1 fF
-     - 69.1, 71.1 fF
+     - 70.0, 72.1 fF
    * - Wiring capacitance of x1, x2
-     - 29.5, 26.7 fF
-     - 29.5, 26.7 fF
+     - 29.4, 26.8 fF
 
 Magic writes every coupling capacitance here (cthresh 0). The remaining
 asymmetry at the summing nodes comes from their neighbours in the channel
@@ -202,9 +189,9 @@ with the outputs shorted by the idle switches and loaded by 0.5 pF each).
      - ss
      - ff
    * - Output common mode against vcm
-     - 2.79 mV
-     - 2.59 mV
-     - 3.29 mV
+     - 2.81 mV
+     - 2.58 mV
+     - 3.33 mV
 
 The limit is 10 mV either way. The whole configuration (DRC, LVS, extraction,
 three corners and the planted fault) took 1.6 CPU-minutes with two cores. A planted fault
