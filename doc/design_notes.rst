@@ -338,3 +338,19 @@ and the fix that was taken.
        76 mV of forward bias a junction carries about 11 times its
        saturation current, and the ramp converts within 0.59 LSB at ff on
        the schematic.
+   * - The converter at ff, 85 C, with the extracted stage 1, stopped at
+       2.98 us of its 3.7 us with "timestep too small" on node refp (CI run
+       of this revision), so ff gave no codes. On the schematic the same
+       deck converted at ff within 0.595 LSB.
+     - Not found yet. The deck runs at reltol 1e-3 and trtol 20, which were
+       chosen against the schematic.
+     - Open. The ramp row stands in signoff/pending for ff.
+   * - psrr_mismatch gives 0.999 LSB on mismatch sample 3 at tt with the
+       extracted stage 1 (0.098 LSB on the schematic), against 0.5 LSB.
+       Samples 1 and 2 give 0.031 and 0.112 LSB, and the locked psrr row
+       0.12 LSB at ss.
+     - Not found yet. The shift sits in the zero-residue sample, where a
+       ripple of 20 mV should move the residue least, so a drift after the
+       start that differs between the ripple and the quiet runs is more
+       likely than supply rejection.
+     - Open. The row stands in signoff/pending.
