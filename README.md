@@ -28,108 +28,97 @@ areas and estimated wire loads.
 ## 1 Results
 
 The table below gives every row of the sign-off configuration with its worst
-figure over the runs of its bench, on the schematic netlists with junction
-areas and estimated wire loads (no layout is extracted yet), at the corner
-and temperature named under Where. The rows of the converter, settling and
-psrr benches come from `signoff sim` of each bench on this revision, with
-its PWL clocks, clock guard and 200 ns pseudo-transient start, at the
-corners and samples that the Status column names. The other rows come from `signoff run
-signoff/roan.toml` (`make check`) on revision fa971cc, whose benches differ
-from these only in the 2 us pseudo-transient start. Rows that are not met
-are listed in signoff/pending with their reasons.
+figure over the runs of its bench, from `signoff run signoff/roan.toml` in the
+CI run (`make check` on a clean clone, 8 cores) of revision f1a65da, at the corner,
+temperature or mismatch sample named under Where. The Netlist column says what
+was simulated: layout means that the stage-1 MDAC in that bench is the
+capacitance-only extraction of the drawn mdac1 (settling, psrr and converter),
+and schematic that every block is simulated from its schematic with junction
+areas and estimated wire loads. The sign-off prints "schematic" for the rows
+of those three benches because their locked rows name no cell, but the run's
+netlist holds the extraction of mdac1. ota_loop runs
+the schematic mdac1_core (signoff/pending, stage1_loop_extracted). Rows that
+are not met are listed in signoff/pending with their reasons.
 
-| Row | Bench | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|---|
-| function_typical | converter | at most 1.5 | 0.5948 | LSB | tt | met on the schematic |
-| ramp | converter | at most 1.5 | 0.5948 | LSB | tt, ff | met on the schematic |
-| power | converter | at most 14 | 4.9414 | mW | tt | met on the schematic |
-| agreement | converter | at most 2 |  | LSB |  | not measured |
-| settling | settling | at most 0.25 | 0.0010752 | LSB | tt temp=85 | met on the schematic at tt and ss 85 C, not yet run at ss -20 C and ff |
-| ota_gain | ota_loop | at least 72 | 73.714 | dB | ff temp=85 | met on the schematic |
-| ota_phase_margin | ota_loop | at least 60 | 76.744 | deg | ss temp=-20 | met on the schematic |
-| psrr | psrr | at most 0.5 | 0.013767 | LSB | ss | met on the schematic at tt and ss, not yet run at ff |
-| ota2_phase_margin | ota_loop | at least 60 | 75.69 | deg | ss temp=85 | met on the schematic |
-| cm_phase_margin | ota_loop | at least 45 | 78.196 | deg | ff temp=85 | met on the schematic |
-| bias_startup | startup | at most 10 | 0.18335 | us | ss temp=85 | met on the schematic |
-| sndr | model | at least 55 |  | dB |  | not measured |
-| sndr_stretch | model | at least 58 |  | dB |  | not measured (stretch) |
-| rate_40msps | converter40 | at most 1.5 |  | LSB |  | not measured (stretch) |
-| logic_bench | logic_bench | at most 0 |  |  |  | not measured |
-| logic_reset | logic_reset | at most 0 |  |  |  | not measured |
-| logic_setup_slack | logic_flow | at least 0 |  | ns |  | not measured |
-| logic_hold_slack | logic_flow | at least 0 |  | ns |  | not measured |
-| logic_route | logic_flow | at most 0 |  |  |  | not measured |
-| ota_loop_bw | ota_loop | at least 90 | 112.53 | MHz | ss temp=-20 | met on the schematic |
-| ota2_loop_bw | ota_loop | at least 90 | 99.567 | MHz | ss temp=-20 | met on the schematic |
-| ota2_gain | ota_loop | at least 72 | 73.095 | dB | ss temp=85 | met on the schematic |
-| ota3_phase_margin | ota_loop | at least 60 | 77.599 | deg | ss temp=-20 | met on the schematic |
-| ota_gain_margin | ota_loop | at least 6 | 4.152 | dB | ff temp=-20 | missed on the schematic |
-| ota1_cm_level | ota_loop | at least -10, at most 10 | 4.2926 | mV | ss temp=85 | met on the schematic |
-| ota2_cm_level | ota_loop | at least -10, at most 10 | 3.0173 | mV | ff temp=85 | met on the schematic |
-| settling_mismatch | settling | at most 0.25 | 0.019251 | LSB | tt sample 3 | met on the schematic |
-| psrr_mismatch | psrr | at most 0.5 | 0.097862 | LSB | tt sample 3 | met on the schematic |
-| comparator_threshold | comparator | at most 50 | 5.1875 | mV | ss | met on the schematic |
-| comparator_undecided | comparator | at most 0 | 0 |  | tt | met on the schematic |
-| comparator_decision | comparator | at most 0.5 | 0.65477 | ns | ss | missed on the schematic |
-| comparator_dac_wrong | comparator | at most 100 | 4.7086 | mV | tt | met on the schematic |
-| comparator_q_hold | comparator | at most 0 | 0 |  | tt | met on the schematic |
-| switch_boot_resistance | switches | at most 200 | 72.032 | ohm | ss | met on the schematic |
-| switch_sum_tau | switches | at most 0.3 | 0.40925 | ns | ss | missed on the schematic |
-| switch_dac_tau | switches | at most 0.3 | 0.17052 | ns | ss | met on the schematic |
-| switch_cmfb_tau | switches | at most 0.3 | 1.1776 | ns | ss | missed on the schematic |
-| switch_comparator_tau | switches | at most 0.3 | 0.23696 | ns | ss | met on the schematic |
-| bootstrap_stress | stress | at most 1.32 | 1.3087 | V | ff | met on the schematic |
-| phase_gap_min | phasegen | at least 0.5 | 0.67572 | ns | ff | met on the schematic |
-| phase_gap_max | phasegen | at most 1.5 | 1.1192 | ns | ss | met on the schematic |
-| phase_early_min | phasegen | at least 0.3 | 0.36175 | ns | ff | met on the schematic |
-| phase_early_max | phasegen | at most 0.6 | 0.48304 | ns | ss | met on the schematic |
-
-The phasegen rows were measured by the same bench and corners in a run of the
-phase generator rows alone, after the full run had stopped on a configuration
-error in them (their deck uses vddd only, which the rows now state).
+| Row | Bench | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | converter | at most 1.5 | 0.8498 | LSB | tt | layout (mdac1) | met |
+| ramp | converter | at most 1.5 | 0.8498 | LSB | tt and ss (ff stopped at 2.98 us, no codes) | layout (mdac1) | missed at ff (no codes) |
+| power | converter | at most 14 | 4.9736 | mW | tt | layout (mdac1) | met |
+| agreement | converter | at most 2 |  | LSB |  |  | not measured |
+| settling | settling | at most 0.25 | 0.079053 | LSB | ss temp=-20 | layout (mdac1) | met |
+| ota_gain | ota_loop | at least 72 | -1 | dB | ff temp=-20 | schematic | missed |
+| ota_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
+| psrr | psrr | at most 0.5 | 0.12094 | LSB | ss | layout (mdac1) | met |
+| ota2_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
+| cm_phase_margin | ota_loop | at least 45 | -1 | deg | ff temp=-20 | schematic | missed |
+| bias_startup | startup | at most 10 | 0.18411 | us | ss temp=-20 | schematic | met |
+| sndr | model | at least 55 |  | dB |  |  | not measured |
+| sndr_stretch | model | at least 58 |  | dB |  |  | (stretch) not measured |
+| rate_40msps | converter40 | at most 1.5 |  | LSB |  |  | (stretch) not measured |
+| logic_bench | logic_bench | at most 0 |  |  |  |  | not measured |
+| logic_reset | logic_reset | at most 0 |  |  |  |  | not measured |
+| logic_setup_slack | logic_flow | at least 0 |  | ns |  |  | not measured |
+| logic_hold_slack | logic_flow | at least 0 |  | ns |  |  | not measured |
+| logic_route | logic_flow | at most 0 |  |  |  |  | not measured |
+| ota_loop_bw | ota_loop | at least 90 | -1 | MHz | ff temp=-20 | schematic | missed |
+| ota2_loop_bw | ota_loop | at least 90 | -1 | MHz | ff temp=-20 | schematic | missed |
+| ota2_gain | ota_loop | at least 72 | -1 | dB | ff temp=-20 | schematic | missed |
+| ota3_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
+| ota_gain_margin | ota_loop | at least 6 | -1 | dB | ff temp=-20 | schematic | missed |
+| ota1_cm_level | ota_loop | at least -10, at most 10 | 999 | mV | ff temp=-20 | schematic | missed |
+| ota2_cm_level | ota_loop | at least -10, at most 10 | 999 | mV | ff temp=-20 | schematic | missed |
+| settling_mismatch | settling | at most 0.25 | 0.033331 | LSB | tt sample 3 | layout (mdac1) | met |
+| psrr_mismatch | psrr | at most 0.5 | 0.99859 | LSB | tt sample 3 | layout (mdac1) | missed |
+| comparator_threshold | comparator | at most 50 | 5.4375 | mV | ss | schematic | met |
+| comparator_undecided | comparator | at most 0 | 0 |  | tt | schematic | met |
+| comparator_decision | comparator | at most 0.5 | 0.64723 | ns | ss | schematic | missed |
+| comparator_dac_wrong | comparator | at most 100 | 4.6509 | mV | tt | schematic | met |
+| comparator_q_hold | comparator | at most 0 | 0 |  | tt | schematic | met |
+| switch_boot_resistance | switches | at most 200 | 72.032 | ohm | ss | schematic | met |
+| switch_sum_tau | switches | at most 0.3 | 0.22181 | ns | ss | schematic | met |
+| switch_dac_tau | switches | at most 0.3 | 0.17052 | ns | ss | schematic | met |
+| switch_cmfb_tau | switches | at most 0.3 | 1.1776 | ns | ss | schematic | missed |
+| switch_comparator_tau | switches | at most 0.3 | 0.23697 | ns | ss | schematic | met |
+| bootstrap_stress | stress | at most 1.32 | 1.3087 | V | ff | schematic | met |
+| phase_gap_min | phasegen | at least 0.5 | 0.67568 | ns | ff | schematic | met |
+| phase_gap_max | phasegen | at most 1.5 | 1.1192 | ns | ss | schematic | met |
+| phase_early_min | phasegen | at least 0.3 | 0.36183 | ns | ff | schematic | met |
+| phase_early_max | phasegen | at most 0.6 | 0.48304 | ns | ss | schematic | met |
 
 ### 1.1 CPU time
 
 CI must finish within 120 minutes of wall time on a machine that may have
 only 2 cores, so `make check` must stay within 150 CPU-minutes for the rows
-that exist now. The table below gives each bench's runs in `make check`
-(corners times temperatures, mismatch samples, and the planted fault's
-reruns of ota_loop at every corner and temperature) and its CPU time. A run's
-time is the user plus system time of `signoff sim` with one core, measured
-at tt with /usr/bin/time on an 8-core machine (`nproc` 8) that other jobs
-shared, which spreads repeated runs by up to 20%.
+that exist now. It does not yet (signoff/pending, ci_cpu). The table below
+gives each bench's runs and their summed run time in the CI run of this
+revision on an 8-core machine (`nproc` 8), from the start and end of each
+run's files. ngspice runs on one thread, so a run's time is close to its CPU
+time, but the runs shared the machine with each other and with the crossings
+run, which stretches them. .ci/run prints the whole run's wall and CPU time
+(user plus system time of every process, from /usr/bin/time) at its end.
 
-| Bench | Rows | Runs | CPU-min a run | CPU-min in make check |
-|---|---|---|---|---|
-| converter | function_typical, ramp, power, agreement | 3 | 37.1 tt, 37.8 ss, 35.5 ff | 110 |
-| settling | settling, settling_mismatch | 9 | 3.5 (ss, 85 C) | 31 |
-| psrr | psrr, psrr_mismatch | 6 | 6.0 (ss) | 36 |
-| comparator | comparator_threshold, comparator_undecided, comparator_decision, comparator_dac_wrong, comparator_q_hold | 3 | 4.5 | 13.4 |
-| phasegen | phase_gap_min, phase_gap_max, phase_early_min, phase_early_max | 3 | 2.8 | 8.4 |
-| stress | bootstrap_stress | 3 | 1.6 | 4.9 |
-| switches | switch_boot_resistance, switch_sum_tau, switch_dac_tau, switch_cmfb_tau, switch_comparator_tau | 3 | 0.76 | 2.3 |
-| ota_loop | ota_gain, ota_phase_margin, ota2_phase_margin, cm_phase_margin, ota_loop_bw, ota2_loop_bw, ota2_gain, ota3_phase_margin, ota_gain_margin, ota1_cm_level, ota2_cm_level | 6 and 6 fault reruns | 0.24 | 2.9 |
-| startup | bias_startup | 6 | 0.09 | 0.6 |
-| unit tests | | 1 | 0.8 | 0.8 |
-| total | | | | 211 |
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| converter | 3 | tt 51, ss 57, ff 39 (stopped at 2.98 us) | 147 |
+| psrr | 6 | 8.3 | 49.6 |
+| settling | 9 | 4.8 | 42.8 |
+| ota_loop | 6, and 6 reruns for the planted fault | 4.9 | 29.5, and about as much for the fault |
+| comparator | 3 | 6.0 | 17.9 |
+| phasegen | 3 | 3.0 | 9.0 |
+| stress | 3 | 2.2 | 6.5 |
+| switches | 3 | 1.2 | 3.7 |
+| startup | 6 | 0.33 | 2.0 |
+| mdac1.toml (DRC, LVS, extraction, 3 runs, layout fault) | | | about 1.6 |
+| total | | | about 335 |
 
-The total is over the 150 CPU-minutes that CI allows, and the converter
-takes most of it. The settling and psrr benches went from 8.5 and 17
-CPU-minutes a run to 3.5 and 6.0, and the 200 ns pseudo-transient start
-took the comparator bench from 7.1 to 4.5 and the switches from 2.0 to
-0.76 CPU-minutes at tt.
-
-The converter runs 74 clock cycles at reltol 1e-3 and trtol 20, and about
-70% of its 194 time points a cycle fall in the 3 ns after each
-clk edge, where the phase generator, the bootstraps and 19 comparator
-latches switch one after the other. About a quarter of its time points are
-rejected. They are truncation-error rejections, not Newton failures, as a
-330 ns run took the same 7911 iterations with itl4 at 10 and at 40, and the
-step cuts that follow them gather in the same windows after the edges. trtol 7 instead of 20 raised
-both the accepted (1273 to 2090) and the rejected points (474 to 842) of
-that run. The PWL clock costs nothing against the PULSE clock (the same 7911
-iterations), KLU had saved 12% on a 13-cycle run, and the 200 ns
-pseudo-transient start saved 10% at ss (42.2 to 37.8 CPU-minutes).
+The converter on the extracted stage 1 takes about 50 minutes a corner in
+that run, against 36 CPU-minutes on the schematic measured alone at tt
+(KLU and the 200 ns pseudo-transient start are in), and it dominates the
+total. About 70% of its time points fall in the 3 ns after each clk edge,
+where the phase generator, the bootstraps and 19 comparator latches switch
+one after the other, and about a quarter are rejected for truncation error
+(a 330 ns run took the same 7911 iterations with itl4 at 10 and at 40).
 
 ## 2 Use
 
