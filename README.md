@@ -123,8 +123,8 @@ one after the other, and about a quarter are rejected for truncation error
 ## 2 Use
 
 The project needs the `signoff` command (the sign-off tool of this design
-flow), ngspice, Icarus Verilog, Python 3 with NumPy, make, and the IHP SG13G2
-kit under `PDK_ROOT` (default /opt/pdk). Only a `signoff run` whose last line
+flow), ngspice, Icarus Verilog, Python 3 with NumPy and the klayout module, make,
+and the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
@@ -151,6 +151,11 @@ in signoff/, then the pending list):
 One bench at one corner while designing:
 
     make bench BENCH=settling CORNER=ss
+
+The drawn stage 1 is built from its script into build/layout (`make layout`,
+which `make check` runs before the sign-off), and the block benches run at
+the crossings of the supply, temperature and passive ranges with `make
+crossings`, which rewrites crossings/record.txt.
 
 ## 3 Files
 
