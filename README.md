@@ -96,7 +96,8 @@ revision on an 8-core machine (`nproc` 8), from the start and end of each
 run's files. ngspice runs on one thread, so a run's time is close to its CPU
 time, but the runs shared the machine with each other and with the crossings
 run, which stretches them. .ci/run prints the whole run's wall and CPU time
-(user plus system time of every process, from /usr/bin/time) at its end.
+(user plus system time of every process, from /usr/bin/time) at its end:
+3861 s and 327.6 CPU-minutes in that run.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
@@ -110,7 +111,7 @@ run, which stretches them. .ci/run prints the whole run's wall and CPU time
 | switches | 3 | 1.2 | 3.7 |
 | startup | 6 | 0.33 | 2.0 |
 | mdac1.toml (DRC, LVS, extraction, 3 runs, layout fault) | | | about 1.6 |
-| total | | | about 335 |
+| total | | | about 335 (the CI run: 327.6 CPU-minutes, 64 minutes of wall time) |
 
 The converter on the extracted stage 1 takes about 50 minutes a corner in
 that run, against 36 CPU-minutes on the schematic measured alone at tt
