@@ -59,24 +59,12 @@ def read_config(path):
 
 
 def read_waves(path):
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
-    with path.open() as stream:
-        header = [name.lower() for name in stream.readline().split()]
     wanted = (["time", "v(clk)", "v(vsp)", "v(vsn)"] + [f"v(raw{bit})" for bit in range(RAW_BITS)]
               + clock_guard.vectors(GUARD_PREFIX)[2:])
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise PostError(f"{path} lacks the vectors {' '.join(missing)}")
     try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise PostError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != len(header):
-        raise PostError(f"{path} has {table.shape[0]} rows of {table.shape[1]} values for {len(header)} vectors")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise PostError(f"{path} holds a value that is not a number, or time runs backwards")
-    waves = {name: table[:, header.index(name)] for name in wanted}
+        waves = clock_guard.read_table(path, wanted)
+    except clock_guard.GuardError as error:
+        raise PostError(str(error)) from None
     waves["raw"] = np.stack([waves[f"v(raw{bit})"] for bit in range(RAW_BITS)])
     return waves
 
@@ -87,10 +75,7 @@ def read_waves(path):
 
 def clock_edges(time, clk, threshold):
     """Crossing times of clk through the threshold, and whether each rises."""
-    above = clk > threshold
-    index = np.flatnonzero(above[1:] != above[:-1])
-    times = time[index] + (threshold - clk[index]) * (time[index + 1] - time[index]) / (clk[index + 1] - clk[index])
-    rising = above[index + 1]
+    times, rising = clock_guard.crossings(time, clk, threshold)
     if len(times) < 4:
         raise PostError("clk has fewer than two periods")
 
