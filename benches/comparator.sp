@@ -62,22 +62,44 @@ Csh2b   sh2b  0    310f
 Cstb2   stb2  0    310f
 
 * ------------------------------------------------------------------------------
+* references, ladder and the other comparators' tap load
+* ------------------------------------------------------------------------------
+* The taps come from the converter's ladder and decoupling through the
+* references' 25 ohm pins, with 100 fF of wire on each tap line. R53 and R62
+* stand for the charge that the converter's 19 comparators draw from the
+* taps each time they track. They are the resistors that give the taps, at
+* DC, the levels that the switched load gives them at the sampling instants
+* of the odd stages (tapload bench, whose switched load is checked there
+* against a comparator's own charge). Their fit follows the ladder's sheet
+* resistance, which sets how far the taps recover within a track phase.
+Vrefp   refpx  0 0.85
+Rrefp   refpx  refp 25
+Vrefn   refnx  0 0.35
+Rrefn   refnx  refn 25
+Vcm     vcmx   0 0.6
+Rcm     vcmx   vcm  25
+XDEC    refp   refn vcm  0 refdecap
+XLAD    refp   refn t2   t3 t4 t5 t6 0 ladder
+CWT2    t2     0    100f
+CWT3    t3     0    100f
+CWT4    t4     0    100f
+CWT5    t5     0    100f
+CWT6    t6     0    100f
+R53     t5     t3   {455k*(1-1.75e-3*(rsh_rppd-260))}
+R62     t6     t2   {1.756meg*(1+1.5e-3*(rsh_rppd-260))}
+
+
+* ------------------------------------------------------------------------------
 * one comparator per threshold and input common mode
 * ------------------------------------------------------------------------------
-* Taps come from the ideal ladder voltages through the ladder's 25 kohm with
-* their 1 pF capacitors, inputs through 50 ohm, vcmc through 1 kohm.
+* Inputs come through 50 ohm, vcmc through 1 kohm. H takes thp = t5 and
+* thn = t3 as a stage's H comparator does, L the taps the other way round.
 .subckt compcase inp inn thp thn p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda vddd
-+ cm=0.6 vd=0 tp=0.6625 tn=0.5375
++ cm=0.6 vd=0
 Vip     ips  0 {cm+vd/2}
 Vin     ins  0 {cm-vd/2}
 Rip     ips  inp 50
 Rin     ins  inn 50
-Vtp     tps  0 {tp}
-Vtn     tns  0 {tn}
-Rtp     tps  thp 25k
-Rtn     tns  thn 25k
-XCtp    thp  0 cap_cmim w=25.8u l=25.8u
-XCtn    thn  0 cap_cmim w=25.8u l=25.8u
 Vcmc    cms  0 0.65
 Rcmc    cms  vcmc 1k
 Xcmp    inp inn thp thn p1 p1b p1e p1eb sh1 sh1b stb1 p2 up upb dn dnb q qb vcmc vdda
@@ -89,12 +111,21 @@ Cdn     dn   0 20f
 Cdnb    dnb  0 20f
 .ends compcase
 
-Xh55 inph55 innh55 thph55 thnh55 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vddap vdddp compcase cm=0.55 vd={dh55} tp=0.6625 tn=0.5375
-Xl55 inpl55 innl55 thpl55 thnl55 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.55 vd={dl55} tp=0.5375 tn=0.6625
-Xh65 inph65 innh65 thph65 thnh65 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dh65} tp=0.6625 tn=0.5375
-Xl65 inpl65 innl65 thpl65 thnl65 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dl65} tp=0.5375 tn=0.6625
+Xh55 inph55 innh55 t5 t3 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vddap vdddp compcase cm=0.55 vd={dh55}
+Xl55 inpl55 innl55 t3 t5 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.55 vd={dl55}
+Xh65 inph65 innh65 t5 t3 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dh65}
+Xl65 inpl65 innl65 t3 t5 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dl65}
+
 
 .control
+
+* Newton and gmin stepping first: the operating point must settle the
+* taps, which the configuration's 200 ns pseudo-transient leaves up to
+* 16 mV apart from their DC levels. Every run checks that t5 - t3 holds
+* within 20 uV over the first nanosecond, before any switch moves, which
+* bounds what is left unsettled to about 1 mV.
+optran 1 1 1 1n 200n 100n
+let tap_op_errors = 0
 
 * ------------------------------------------------------------------------------
 * threshold search, 10 halvings of +-64 mV around the ideal
@@ -127,7 +158,13 @@ while iteration < 10
   alterparam dh65 = $&m2
   alterparam dl65 = $&m3
   reset
+  optran 1 1 1 1n 200n 100n
   tran 50p 4n
+  let d53 = v(t5)-v(t3)
+  meas tran drift find d53 at=1n
+  if abs(drift-d53[0]) > 20u
+    let tap_op_errors = tap_op_errors+1
+  end
   let k = 0
   foreach c h55 l55 h65 l65
     let last = length(time)-1
@@ -178,7 +215,20 @@ alterparam dl55 = $&m1
 alterparam dh65 = $&m2
 alterparam dl65 = $&m3
 reset
+optran 1 1 1 1n 200n 100n
 tran 10p 30n
+let d53 = v(t5)-v(t3)
+meas tran drift find d53 at=1n
+if abs(drift-d53[0]) > 20u
+  let tap_op_errors = tap_op_errors+1
+end
+let tap53_mv = 1000*d53[0]
+let tap62_mv = 1000*(v(t6)[0]-v(t2)[0])
+
+* An operating point that left the taps unsettled voids every threshold.
+if tap_op_errors > 0
+  let threshold_error_mv = threshold_error_mv+1000
+end
 
 meas tran tstb when v(stb1)=$&half rise=1
 meas tran tdec_h55 when v(xh55.xcmp.sa1)=$&third fall=1
@@ -234,6 +284,7 @@ if v(xh55.xcmp.sa1)[last] < $&half
   let q_hold_errors = q_hold_errors+10
 end
 
+print tap_op_errors tap53_mv tap62_mv
 print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
 print undecided
 print decision_ns dac_delay_ns dac_wrong_mv comp_short_tau_ns comp_short_settle_ns strobe_delay_ns
