@@ -119,12 +119,13 @@ Xl65 inpl65 innl65 t3 t5 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase c
 
 .control
 
-* Newton and gmin stepping first: the operating point must settle the
-* taps, which the configuration's 200 ns pseudo-transient leaves up to
-* 16 mV apart from their DC levels. Every run checks that t5 - t3 holds
-* within 20 uV over the first nanosecond, before any switch moves, which
-* bounds what is left unsettled to about 1 mV.
-optran 1 1 1 1n 200n 100n
+* Newton and gmin stepping first, and a pseudo-transient of 1 us if they
+* fail: the configuration's 200 ns one leaves the taps up to 16 mV from
+* their DC levels. Every run checks that t5 - t3 holds within 20 uV over
+* the first nanosecond, before any switch moves, which bounds what is left
+* unsettled to about 1 mV. The optran line follows each reset, which drops
+* it.
+optran 1 1 1 10n 1u 100n
 let tap_op_errors = 0
 
 * ------------------------------------------------------------------------------
@@ -158,7 +159,7 @@ while iteration < 10
   alterparam dh65 = $&m2
   alterparam dl65 = $&m3
   reset
-  optran 1 1 1 1n 200n 100n
+  optran 1 1 1 10n 1u 100n
   tran 50p 4n
   let d53 = v(t5)-v(t3)
   meas tran drift find d53 at=1n
@@ -215,7 +216,7 @@ alterparam dl55 = $&m1
 alterparam dh65 = $&m2
 alterparam dl65 = $&m3
 reset
-optran 1 1 1 1n 200n 100n
+optran 1 1 1 10n 1u 100n
 tran 10p 30n
 let d53 = v(t5)-v(t3)
 meas tran drift find d53 at=1n
