@@ -11,10 +11,17 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 * quarter period later, each compared with a run without ripple, and
 * sqrt(a^2 + b^2) is the shift at the worst phase. Both sines start at a
 * zero crossing, so every run starts from the same operating point, and the
-* clock starts 200 ns later, after the slowest supply path (vcmi, about
-* 30 ns) has settled.
+* first amplify phase begins 200 ns later, after the slowest supply path
+* (vcmi, about 30 ns) has settled.
+*
+* clk starts high, so the operating point holds stage 1 in track with its
+* summing nodes at vcmi and its outputs shorted. Started low, the operating
+* point left the OTA in amplify with floating summing nodes and its outputs
+* near vdda, where they followed the ripple. The three runs then entered the
+* first amplify phase from output levels up to 0.3 V apart, and the
+* zero-residue sample carried the difference (1.95 mV on mismatch sample 3).
 .include $ROOT/benches/stage1_bench.inc
-* trtol 20 as in settling.sp, where it moved the residues by at most 2 uV
+* trtol 20 and the step limit as in the settling bench
 .options klu trtol=20
 .param ripple=0.02 delay=0
 
@@ -35,16 +42,18 @@ RVCM  vcm_src  vcm  25
 * ------------------------------------------------------------------------------
 * A PULSE source can lose the breakpoint at the end of an edge, and the
 * phase generator is then solved inside one long step.
+* sample   track (high)        amplify (low)
+*   0      0     to 205 ns     to 230 ns
+*   1      230   to 255 ns     to 280 ns
+*   2      280   to 305 ns     to 330 ns
 VCLK clk_src 0 PWL(
-+ 0        0
-+ 205n     0       205.1n   {vddd}
-+ 230n     {vddd}  230.1n   0
-+ 255n     0       255.1n   {vddd}
-+ 280n     {vddd}  280.1n   0
-+ 305n     0       305.1n   {vddd}
-+ 330n     {vddd}  330.1n   0
-+ 355n     0       355.1n   {vddd}
-+ 380n     {vddd}  380.1n   0)
++ 0        {vddd}
++ 205n     {vddd}  205.1n   0
++ 230n     0       230.1n   {vddd}
++ 255n     {vddd}  255.1n   0
++ 280n     0       280.1n   {vddd}
++ 305n     {vddd}  305.1n   0
++ 330n     0       330.1n   {vddd})
 RCLK clk_src clk 50
 
 * ------------------------------------------------------------------------------
@@ -52,12 +61,12 @@ RCLK clk_src clk 50
 * ------------------------------------------------------------------------------
 VSP vsp 0 PWL(
 + 0       0.6000
-+ 249.5n  0.6000  250.5n  0.8450
-+ 299.5n  0.8450  300.5n  0.3550)
++ 224.5n  0.6000  225.5n  0.8450
++ 274.5n  0.8450  275.5n  0.3550)
 VSN vsn 0 PWL(
 + 0       0.6000
-+ 249.5n  0.6000  250.5n  0.3550
-+ 299.5n  0.3550  300.5n  0.8450)
++ 224.5n  0.6000  225.5n  0.3550
++ 274.5n  0.3550  275.5n  0.8450)
 RINP vsp vinp 50
 RINN vsn vinn 50
 
@@ -68,42 +77,41 @@ set wr_singlescale
 set wr_vecnames
 let lsb = 1/1024
 
-* the clock starts at 205 ns, and sample k ends its amplify phase at p2e
-* falling edge k + 2
+* sample k ends its amplify phase at p2e falling edge k + 1
 
 * sine
-tran 0.1n 358n 0 0.5n
+tran 0.1n 333n 0 2n
 wrdata psrr_sine.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
-meas tran sine0 find o1d when v(p2e)=0.55 fall=2
+meas tran sine0 find o1d when v(p2e)=0.55 fall=1
 set sine0 = $&sine0
-meas tran sine1 find o1d when v(p2e)=0.55 fall=3
+meas tran sine1 find o1d when v(p2e)=0.55 fall=2
 set sine1 = $&sine1
-meas tran sine2 find o1d when v(p2e)=0.55 fall=4
+meas tran sine2 find o1d when v(p2e)=0.55 fall=3
 set sine2 = $&sine2
 
 * sine a quarter period later
 alterparam delay=83.333n
 reset
-tran 0.1n 358n 0 0.5n
+tran 0.1n 333n 0 2n
 wrdata psrr_quarter.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
-meas tran quarter0 find o1d when v(p2e)=0.55 fall=2
+meas tran quarter0 find o1d when v(p2e)=0.55 fall=1
 set quarter0 = $&quarter0
-meas tran quarter1 find o1d when v(p2e)=0.55 fall=3
+meas tran quarter1 find o1d when v(p2e)=0.55 fall=2
 set quarter1 = $&quarter1
-meas tran quarter2 find o1d when v(p2e)=0.55 fall=4
+meas tran quarter2 find o1d when v(p2e)=0.55 fall=3
 set quarter2 = $&quarter2
 
 * no ripple
 alterparam ripple=0
 reset
-tran 0.1n 358n 0 0.5n
+tran 0.1n 333n 0 2n
 wrdata psrr_quiet.dat v(clk) v(sh1) v(stb1) v(sh2) v(stb2)
 let o1d = v(o1p) - v(o1n)
-meas tran quiet0 find o1d when v(p2e)=0.55 fall=2
-meas tran quiet1 find o1d when v(p2e)=0.55 fall=3
-meas tran quiet2 find o1d when v(p2e)=0.55 fall=4
+meas tran quiet0 find o1d when v(p2e)=0.55 fall=1
+meas tran quiet1 find o1d when v(p2e)=0.55 fall=2
+meas tran quiet2 find o1d when v(p2e)=0.55 fall=3
 
 let shift = 0
 let shift = max(shift, sqrt(($sine0 - quiet0)^2 + ($quarter0 - quiet0)^2))
