@@ -73,27 +73,30 @@ X45 clk45 vddd45 generator
 X55 clk55 vddd55 generator
 
 .control
-tran 20p 90n 0 50p
+* The phase generator holds no state that a static clk leaves open, so the
+* operating point at clk low is the state before any rising edge, and the
+* first cycle gives the same edges as every later one.
+tran 20p 51n 0 50p
 
 * ------------------------------------------------------------------------------
-* edges of the second clock cycle (clk rises at 55 ns), both ends of a line
+* edges of the first clock cycle (clk rises at 5 ns), both ends of a line
 * ------------------------------------------------------------------------------
 foreach s 50 45 55
   foreach line p1 p1b p1e p1eb p2 p2b p2e p2eb bg1 pg1 bg2 pg2 sh1 sh1b stb1 sh2 sh2b stb2
-    meas tran {$line}_r_$s when v(x{$s}.{$line})=$&half rise=1 td=53n
-    meas tran {$line}_f_$s when v(x{$s}.{$line})=$&half fall=1 td=53n
-    meas tran {$line}f_r_$s when v(x{$s}.{$line}f)=$&half rise=1 td=53n
-    meas tran {$line}f_f_$s when v(x{$s}.{$line}f)=$&half fall=1 td=53n
+    meas tran {$line}_r_$s when v(x{$s}.{$line})=$&half rise=1 td=3n
+    meas tran {$line}_f_$s when v(x{$s}.{$line})=$&half fall=1 td=3n
+    meas tran {$line}f_r_$s when v(x{$s}.{$line}f)=$&half rise=1 td=3n
+    meas tran {$line}f_f_$s when v(x{$s}.{$line}f)=$&half fall=1 td=3n
   end
   foreach line p1 p1b p1e p1eb p2 p2b p2e p2eb
-    meas tran {$line}_tr_$s trig v(x{$s}.{$line}) val=$&lo rise=1 td=53n targ v(x{$s}.{$line}) val=$&hi rise=1 td=53n
-    meas tran {$line}_tf_$s trig v(x{$s}.{$line}) val=$&hi fall=1 td=53n targ v(x{$s}.{$line}) val=$&lo fall=1 td=53n
+    meas tran {$line}_tr_$s trig v(x{$s}.{$line}) val=$&lo rise=1 td=3n targ v(x{$s}.{$line}) val=$&hi rise=1 td=3n
+    meas tran {$line}_tf_$s trig v(x{$s}.{$line}) val=$&hi fall=1 td=3n targ v(x{$s}.{$line}) val=$&lo fall=1 td=3n
   end
   foreach line bg1 pg1 bg2 pg2 sh1 sh1b stb1 sh2 sh2b stb2
-    meas tran {$line}f_tr_$s trig v(x{$s}.{$line}f) val=$&lo rise=1 td=53n targ v(x{$s}.{$line}f) val=$&hi rise=1 td=53n
-    meas tran {$line}f_tf_$s trig v(x{$s}.{$line}f) val=$&hi fall=1 td=53n targ v(x{$s}.{$line}f) val=$&lo fall=1 td=53n
+    meas tran {$line}f_tr_$s trig v(x{$s}.{$line}f) val=$&lo rise=1 td=3n targ v(x{$s}.{$line}f) val=$&hi rise=1 td=3n
+    meas tran {$line}f_tf_$s trig v(x{$s}.{$line}f) val=$&hi fall=1 td=3n targ v(x{$s}.{$line}f) val=$&lo fall=1 td=3n
   end
-  meas tran idd_$s avg i(vddd$s) from=39n to=89n
+  meas tran idd_$s avg i(vddd$s) from=1n to=51n
 end
 
 * ------------------------------------------------------------------------------
@@ -224,10 +227,10 @@ let gap55_max_ns   = 1e9*vecmax(gap_55)
 let early55_min_ns = 1e9*vecmin(early_55)
 let early55_max_ns = 1e9*vecmax(early_55)
 let edge55_max_ps  = 1e12*vecmax(edge_55)
-let p1_rise_ns     = 1e9*(p1_r_50-55n)
-let p1e_fall_ns    = 1e9*(p1e_f_50-80n)
-let p2e_fall_ns    = 1e9*(p2e_f_50-55n)
-let p2_fall_ns     = 1e9*(p2_f_50-55n)
+let p1_rise_ns     = 1e9*(p1_r_50-5n)
+let p1e_fall_ns    = 1e9*(p1e_f_50-30n)
+let p2e_fall_ns    = 1e9*(p2e_f_50-5n)
+let p2_fall_ns     = 1e9*(p2_f_50-5n)
 let power_uw       = -1e6*idd_50*$&half*2
 
 let order = vector(8)
