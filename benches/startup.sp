@@ -52,12 +52,15 @@ let res = vector(6)
 
 * settle time after the ramp ends: last time outside 2% of the final value
 * A reference that never starts has no final value to settle to and reports 999.
+* The 15 us after the ramp still show a settle time past the 10 us limit. The
+* 100 us ramp moves the supply by 1.2 mV in each 100 ns step.
 foreach k 0 1
   let trv = const.trs[$k]
   alterparam tramp = $&trv
   reset
-  let tstop = trv + 30e-6
-  tran 10n $&tstop 0 20n
+  let tstop = trv + 15e-6
+  let tmax = max(20e-9, trv/1000)
+  tran 10n $&tstop 0 $&tmax
   let n = length(time)
   let ibf = vib1#branch[n-1]
   let cmf = v(vcmi)[n-1]

@@ -80,7 +80,10 @@ Xnlo  p1  bg1  pg1  vdda  stresscase level=0       far={vdd}
 Xnhi  p1  bg1  pg1  vdda  stresscase level={vdd}   far=0
 
 .control
-tran 20p 157n
+* Without a step limit ngspice keeps every step within 20 ps, where the
+* voltages rest between the edges. A 200 ps limit read the peak 0.5 mV low
+* at ff, and 50 ps reads it as 20 ps does.
+tran 20p 157n 0 50p
 
 * ------------------------------------------------------------------------------
 * largest |Vgs|, |Vgd| and |Vds| of each device over the five cases
