@@ -57,16 +57,18 @@ VCLK clk_src 0 PWL(
 RCLK clk_src clk 50
 
 * ------------------------------------------------------------------------------
-* input: 0, +0.49, -0.49 V, stepped 5 ns before each track phase
+* input: 0, +0.49, -0.49 V, stepped 2 ns into each track phase
 * ------------------------------------------------------------------------------
+* A full-scale step while stage 1 amplifies moves the residue by up to
+* 2.6 mV (settling bench), so each step follows the sampling of the residue.
 VSP vsp 0 PWL(
 + 0       0.6000
-+ 224.5n  0.6000  225.5n  0.8450
-+ 274.5n  0.8450  275.5n  0.3550)
++ 232n    0.6000  233n    0.8450
++ 282n    0.8450  283n    0.3550)
 VSN vsn 0 PWL(
 + 0       0.6000
-+ 224.5n  0.6000  225.5n  0.3550
-+ 274.5n  0.3550  275.5n  0.8450)
++ 232n    0.6000  233n    0.3550
++ 282n    0.3550  283n    0.8450)
 RINP vsp vinp 50
 RINN vsn vinn 50
 
