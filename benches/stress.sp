@@ -80,9 +80,9 @@ Xnlo  p1  bg1  pg1  vdda  stresscase level=0       far={vdd}
 Xnhi  p1  bg1  pg1  vdda  stresscase level={vdd}   far=0
 
 .control
-* Without a step limit ngspice keeps every step within 20 ps, where the
-* voltages rest between the edges. A 200 ps limit read the peak 0.5 mV low
-* at ff, and 50 ps reads it as 20 ps does.
+* Without a step limit ngspice keeps every step within 20 ps, also where
+* the voltages rest between the edges. At ff a 200 ps limit read the peak
+* 0.5 mV low, and 50 ps reads every figure within 0.2 mV of 20 ps.
 tran 20p 157n 0 50p
 
 * ------------------------------------------------------------------------------
