@@ -47,11 +47,18 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 + i(VDDA) i(VDDD) i(VVCM)
 
 * 4 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic.
-* The whole converter runs at reltol 1e-3, trtol 20 and a 2 ns step limit,
-* not the sign-off's reltol 1e-4, because at 1e-4 it needs 3.5 times the
-* Newton iterations (about 100 CPU-minutes a corner). Over 400 ns the
-* stage-1 residues at the end of amplify agree within 0.1 mV between the two.
-.options reltol=1e-3 trtol=20 klu
+* The whole converter runs at reltol 1e-3, trtol 50 and a 2 ns step limit,
+* not the sign-off's reltol 1e-4 and trtol 7, which take four times the
+* Newton iterations. Over 300 ns at tt (extracted stage 1) the stage-1
+* residues at the end of amplify agree within 6 uV between the two from the
+* third cycle on; trtol 20 took 37% more iterations and agreed within 12 uV.
+* The clock guard in the post still refuses any run whose steps skip a clk
+* edge.
+* The deck uses the default sparse solver, not KLU. With KLU the run
+* stopped with "timestep too small" on refp at tt (trtol 50, 1.656 us, as
+* stb2 rose) and at ff (trtol 20, 2.981 us), while the same tt deck without
+* KLU passed that point.
+.options reltol=1e-3 trtol=50
 .tran 0.1n 3.7u 0 2n
 
 .control
