@@ -5,7 +5,7 @@ ota_loop: loop gain, phase margin and DC gain of ota1 and ota2 in their stages
 * Every loop is opened by Tian's double injection: a 0 V source in series with
 * the loop and a current source into its driving side, driven in turn in two
 * AC runs. The return ratio follows exactly from the two runs, both sides keep
-* their loading, and the DC operating point is the closed loop's.
+* their loading, and the injection sources leave the operating point alone.
 
 .include $ROOT/circuits/mdac.sp
 
@@ -113,14 +113,13 @@ Xctn    sn     trk    cap_cmim w={cs} l={cs}
 * switches on, and the DAC at D = 0 (half a of each side on refp, half b on
 * refn). Port order after ibias: ps psb pse bgs pgs pa pab bga pga, then the
 * DAC enables lup lupb ldn ldnb hup hupb hdn hdnb.
-* The summing nodes float in this phase. A 1 TH inductor gives them the
-* level that the sampling phase leaves (vcmi) and is open above 1 Hz (6 Tohm
-* at the 10 Hz start of the sweep), far below the loop's poles. It ends on
-* vcmi plus half the differential output, so the OTA sits in a DC loop of its
-* own: with both inputs tied to vcmi it would be an open-loop amplifier of
-* 73 dB at its operating point, whose balanced solution Newton and gmin
-* stepping miss at tt -20 C. The stage-1 summing nodes are reached by their
-* names inside mdac1_core.
+* The summing nodes float in this phase. A 1 TH inductor gives each the level
+* that the sampling phase leaves (vcmi), and a second one shorts the OTA's
+* outputs at DC, as the idle-phase shorts do. The operating point is then that
+* of the stage in its reset state: inputs on vcmi, no differential gain, and
+* the output common mode set by the CMFB. Every inductor is open above 1 Hz
+* (6 Tohm at the 10 Hz start of the sweep), far below the loop's poles. The
+* stage-1 summing nodes are reached by their names inside mdac1_core.
 
 * a: stage 1, differential, opened at the OTA's output pins
 Xa      va     va     wap    wan    oap    oan    refp   refn   vcm    vcmi   iba
@@ -129,10 +128,9 @@ Xa      va     va     wap    wan    oap    oan    refp   refn   vcm    vcmi   ib
 Rva     vcm    va     50
 Rgfa    vbst   gfa    1meg
 Rgfna   vbst   gfna   1meg
-Lsap    xa.sump ndcap 1e12
-Edap    ndcap vcmi  oap oan 0.5
-Lsan    xa.sumn ndcan 1e12
-Edan    ndcan vcmi  oan oap 0.5
+Lsap    xa.sump vcmi  1e12
+Lsan    xa.sumn vcmi  1e12
+Loa     oap    oan    1e12
 Vsa1    oap    wap    dc 0 ac 0
 Vsa2    oan    wan    dc 0 ac 0
 Ija1    0      oap    dc 0 ac 0
@@ -149,10 +147,9 @@ Xnb     vb     vb     sbp    sbn    obp    obn    refp   refn   vcmi
 Rvb     vcm    vb     50
 Rgfb    vbst   gfb    1meg
 Rgfnb   vbst   gfnb   1meg
-Lsbp    sbp    ndcbp 1e12
-Edbp    ndcbp vcmi  cbp cbn 0.5
-Lsbn    sbn    ndcbn 1e12
-Edbn    ndcbn vcmi  cbn cbp 0.5
+Lsbp    sbp    vcmi   1e12
+Lsbn    sbn    vcmi   1e12
+Lob     cbp    cbn    1e12
 Vsb1    cbp    obp    dc 0 ac 0
 Vsb2    cbn    obn    dc 0 ac 0
 Ijb1    0      cbp    dc 0 ac 0
@@ -167,10 +164,9 @@ Xnc     vc     vc     scp    scn    wcp    wcn    refp   refn   vcmi
 Rvc     vcm    vc     50
 Rgfc    vbst   gfc    1meg
 Rgfnc   vbst   gfnc   1meg
-Lscp    scp    ndccp 1e12
-Edcp    ndccp vcmi  ocp ocn 0.5
-Lscn    scn    ndccn 1e12
-Edcn    ndccn vcmi  ocn ocp 0.5
+Lscp    scp    vcmi   1e12
+Lscn    scn    vcmi   1e12
+Loc     ocp    ocn    1e12
 Vsc1    ocp    wcp    dc 0 ac 0
 Vsc2    ocn    wcn    dc 0 ac 0
 Ijc1    0      ocp    dc 0 ac 0
@@ -187,10 +183,9 @@ Xnd     vd     vd     sdp    sdn    odp    odn    refp   refn   vcmi
 Rvd     vcm    vd     50
 Rgfd    vbst   gfd    1meg
 Rgfnd   vbst   gfnd   1meg
-Lsdp    sdp    ndcdp 1e12
-Eddp    ndcdp vcmi  cdp cdn 0.5
-Lsdn    sdn    ndcdn 1e12
-Eddn    ndcdn vcmi  cdn cdp 0.5
+Lsdp    sdp    vcmi   1e12
+Lsdn    sdn    vcmi   1e12
+Lod     cdp    cdn    1e12
 Vsd1    cdp    odp    dc 0 ac 0
 Vsd2    cdn    odn    dc 0 ac 0
 Ijd1    0      cdp    dc 0 ac 0
@@ -205,10 +200,9 @@ Xne     ve     ve     sep    sen    wep    wen    refp   refn   vcmi
 Rve     vcm    ve     50
 Rgfe    vbst   gfe    1meg
 Rgfne   vbst   gfne   1meg
-Lsep    sep    ndcep 1e12
-Edep    ndcep vcmi  oep oen 0.5
-Lsen    sen    ndcen 1e12
-Eden    ndcen vcmi  oen oep 0.5
+Lsep    sep    vcmi   1e12
+Lsen    sen    vcmi   1e12
+Loe     oep    oen    1e12
 Vse1    oep    wep    dc 0 ac 0
 Vse2    oen    wen    dc 0 ac 0
 Ije1    0      oep    dc 0 ac 0
@@ -252,14 +246,45 @@ Xron    ron_in ron_out ron_g hi lo lo vdda 0 bootstrap
 
 .control
 set noaskquit
-* Newton, then gmin and source stepping. The project-wide pseudo-transient
-* would leave the inductors short of DC, and source stepping alone fails at
-* ss -20 C. If the summing nodes still miss vcmi, the operating point is wrong,
-* the gains, margins and bandwidths below report -1 and the output levels
-* 999 mV.
-optran 1 1 1 1n 2u 1u
+
+* ------------------------------------------------------------------------------
+* operating point
+* ------------------------------------------------------------------------------
+* Newton iteration, then gmin and source stepping, on a netlist whose every
+* node has 10 Gohm to ground (rshunt). The boost-capacitor plates of the
+* bootstraps and the CMFB control nodes have almost no DC path, and without
+* the shunt gmin stepping failed at ss -20 C and tt 85 C and source stepping
+* at three other points. The shunt moves a keeper-held vctl by under 0.1 mV
+* of output common mode. The step of 0 deselects the pseudo-transient
+* fallback, so an operating point that cannot be found stops the run and
+* fails every row. Each AC run keeps its operating point as a plot (op1,
+* op2), so no separate op run is needed.
+optran 1 1 1 0 2u 0
+option rshunt=1e10
+option keepopinfo
 let op_ok = 0
-op
+
+* run 1: voltage injection
+alter Vsa1 acmag=0.5
+alter Vsa2 acmag=-0.5
+alter Vsc1 acmag=0.5
+alter Vsc2 acmag=-0.5
+alter Vse1 acmag=0.5
+alter Vse2 acmag=-0.5
+alter Vsb1 acmag=0.5
+alter Vsb2 acmag=0.5
+alter Vsd1 acmag=0.5
+alter Vsd2 acmag=0.5
+alter Vsf1 acmag=0.5
+alter Vsf2 acmag=0.5
+alter Vsg1 acmag=0.5
+alter Vsg2 acmag=0.5
+ac dec 50 10 10g
+
+* A summing node off vcmi by 5 mV or more marks a wrong operating point: the
+* gains, margins and bandwidths below then report -1 and the output levels
+* 999 mV.
+setplot op1
 let sumv = vector(10)
 let sumv[0] = v(xa.sump) - v(vcmi)
 let sumv[1] = v(xa.sumn) - v(vcmi)
@@ -290,23 +315,6 @@ echo "ocm1_mv = $&ocm1_mv"
 echo "ocm2_mv = $&ocm2_mv"
 echo "fb_switch_ohm = $&fb_switch_ohm"
 echo "fb_gate_v = $&fb_gate_v"
-
-* run 1: voltage injection
-alter Vsa1 acmag=0.5
-alter Vsa2 acmag=-0.5
-alter Vsc1 acmag=0.5
-alter Vsc2 acmag=-0.5
-alter Vse1 acmag=0.5
-alter Vse2 acmag=-0.5
-alter Vsb1 acmag=0.5
-alter Vsb2 acmag=0.5
-alter Vsd1 acmag=0.5
-alter Vsd2 acmag=0.5
-alter Vsf1 acmag=0.5
-alter Vsf2 acmag=0.5
-alter Vsg1 acmag=0.5
-alter Vsg2 acmag=0.5
-ac dec 50 10 10g
 
 * run 2: current injection
 foreach src vsa1 vsa2 vsc1 vsc2 vse1 vse2 vsb1 vsb2 vsd1 vsd2 vsf1 vsf2 vsg1 vsg2
