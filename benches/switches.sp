@@ -114,7 +114,7 @@ Xt8  trk trkb cmc vdda vddd tgcase level=0.85
 *     OTA input, 1.2 pF, at vcmi 0.25 to 0.35 V;
 *   DAC to refp (PMOS 8 um / 0.13 um) and to refn (NMOS 4 um / 0.13 um): one
 *     half of Cs, 0.25 pF, at 0.85 V and 0.35 V;
-*   CMFB refresh (NMOS 1 um / 0.5 um with PMOS 2 um / 0.5 um): its 0.1 pF
+*   CMFB refresh (NMOS 5 um / 0.5 um with PMOS 10 um / 0.5 um): its 0.1 pF
 *     capacitor, at 0.35 to 0.85 V.
 .subckt nsw g level=0.3 w=8u l=0.13u ad=1.52p as=2.12p pd=9.52u ps=14.12u ng=4
 Vs  s 0 {level}
@@ -131,8 +131,8 @@ Xm  d g s vdda sg13_lv_pmos w={w} l={l} ng={ng} ad={ad} as={as} pd={pd} ps={ps}
 .subckt tgsw gn gp vdda level=0.6
 Vs  s 0 {level}
 Vd  d 0 {level+10m}
-Xn  d gn s 0    sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xp  d gp s vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xn  d gn s 0    sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xp  d gp s vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 .ends tgsw
 
 Xsum1 vddd      nsw  level=0.25 w=12u ad=2.04p as=4.08p pd=12.68u ps=25.36u ng=2

@@ -96,16 +96,16 @@ Xcg2     vctl  vss   cap_cmim w=9.95u l=9.95u
 * shifts the output common mode of the next amplify phase.
 Xsa1     ra1   pi    vctl  vss  sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u            $ 0.3 ns with cr1 at ss
 Xsr1     ra1   pa    vref  vss  sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xso1n    rb1   pi    outp  vss  sg13_lv_nmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u               $ passes 0.35 to 0.85 V at ss -20 C
-Xso1p    rb1   pib   outp  vdda sg13_lv_pmos w=2u l=0.5u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsv1n    rb1   pa    vcm   vss  sg13_lv_nmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xsv1p    rb1   pab   vcm   vdda sg13_lv_pmos w=2u l=0.5u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xso1n    rb1   pi    outp  vss  sg13_lv_nmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u               $ 5 um: at ss -20 C mid-rail is near threshold, so Ron falls only with width
+Xso1p    rb1   pib   outp  vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+Xsv1n    rb1   pa    vcm   vss  sg13_lv_nmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xsv1p    rb1   pab   vcm   vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 Xsa2     ra2   pi    vctl  vss  sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xsr2     ra2   pa    vref  vss  sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xso2n    rb2   pi    outn  vss  sg13_lv_nmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xso2p    rb2   pib   outn  vdda sg13_lv_pmos w=2u l=0.5u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsv2n    rb2   pa    vcm   vss  sg13_lv_nmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xsv2p    rb2   pab   vcm   vdda sg13_lv_pmos w=2u l=0.5u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xso2n    rb2   pi    outn  vss  sg13_lv_nmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xso2p    rb2   pib   outn  vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+Xsv2n    rb2   pa    vcm   vss  sg13_lv_nmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xsv2p    rb2   pab   vcm   vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * keeper
 * Two weak pairs compare outp and outn with vcm and feed vctl at most 0.1 uA. This gives

@@ -91,16 +91,16 @@ Xcg2     vctl  vss   cap_cmim w=7.02u l=7.02u
 * shifts the output common mode of the next amplify phase.
 Xsa1     ra1   pi    vctl  vss  sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u           $ 0.3 ns with cr1 at ss
 Xsr1     ra1   pa    vref  vss  sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xso1n    rb1   pi    outp  vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              $ passes 0.35 to 0.85 V at ss -20 C
-Xso1p    rb1   pib   outp  vdda sg13_lv_pmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xsv1n    rb1   pa    vcm   vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xsv1p    rb1   pab   vcm   vdda sg13_lv_pmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xso1n    rb1   pi    outp  vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u              $ half of ota1, as is its capacitor
+Xso1p    rb1   pib   outp  vdda sg13_lv_pmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xsv1n    rb1   pa    vcm   vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xsv1p    rb1   pab   vcm   vdda sg13_lv_pmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
 Xsa2     ra2   pi    vctl  vss  sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xsr2     ra2   pa    vref  vss  sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xso2n    rb2   pi    outn  vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xso2p    rb2   pib   outn  vdda sg13_lv_pmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xsv2n    rb2   pa    vcm   vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xsv2p    rb2   pab   vcm   vdda sg13_lv_pmos w=1u l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xso2n    rb2   pi    outn  vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xso2p    rb2   pib   outn  vdda sg13_lv_pmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xsv2n    rb2   pa    vcm   vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xsv2p    rb2   pab   vcm   vdda sg13_lv_pmos w=5u l=0.5u ng=1  ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * keeper
 * Two weak pairs compare outp and outn with vcm and feed vctl at most 0.1 uA. This gives
