@@ -54,11 +54,16 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 * third cycle on; trtol 20 took 37% more iterations and agreed within 12 uV.
 * The clock guard in the post still refuses any run whose steps skip a clk
 * edge.
-* The deck uses the default sparse solver, not KLU. With KLU the run
-* stopped with "timestep too small" on refp at tt (trtol 50, 1.656 us, as
-* stb2 rose) and at ff (trtol 20, 2.981 us), while the same tt deck without
-* KLU passed that point.
-.options reltol=1e-3 trtol=50
+* Every node has 10 Gohm to ground (rshunt). Without it the run stopped
+* with "timestep too small" on refp, the steps cut by eight down to
+* 2.5e-21 s, each time within 1.5 ns of a clk edge as the strobes switched
+* (tt at 0.556 us, and with KLU tt at 1.656 us and ff at 2.981 us). The
+* same tt deck with the shunt passed 0.556 us with the stage-1 residues
+* within 2 uV. The likely cause is the one that ota_loop met: nodes with
+* almost no DC path (the bootstraps' boosted plates, the CMFB control
+* nodes), on which the PSP model's unlimited Newton steps go astray. The
+* shunt leaks 0.06 nA at 0.6 V, 1.5 uV on a held stage-1 sample.
+.options reltol=1e-3 trtol=50 rshunt=1e10
 .tran 0.1n 3.7u 0 2n
 
 .control
