@@ -168,8 +168,8 @@ and the fix that was taken.
        ripple runs when the clock starts, so the offset drift after the
        start, which settling showed on the same sample, may differ between
        the runs.
-     - Open. Warm-up samples ahead of the measured ones, as in settling,
-       are the next step.
+     - Closed with the psrr row of section 1.3 (0.999 LSB on the extracted
+       stage 1), which has the same cause.
 
 1.2 Drawn stage 1
 -----------------
@@ -272,10 +272,7 @@ and the fix that was taken.
        pseudo-transient. A resistor and inductor shunt that does settle
        (10 kohm and 1 mH) needed about 3000 iterations an operating point,
        and made the feedback-switch copy read wrong.
-     - The deck keeps gmin stepping first (optran 1 1 1) and reports every
-       figure as -1 when a summing node misses vcmi by 5 mV or more, so a
-       wrong operating point fails its rows. The operating point remains the
-       deck's weak point and its largest cost (three a run).
+     - Superseded by the reset-state fixture at the end of this table.
    * - switch_sum_tau was 0.41 ns at ss against 0.3 ns.
      - The 8 um summing-node switch of stage 1 is 340 ohm at ss -20 C with
        vcmi at 0.25 to 0.35 V.
@@ -286,8 +283,13 @@ and the fix that was taken.
        11.8 kohm at mid-rail at ss -20 C.
      - Attempt 1: five times wider (5 um and 10 um in ota1, 2.5 um and 5 um
        in ota2) gave 0.202 ns at ss and 0.098 ns at ff, but with them the
-       ota_loop operating point failed at tt -20 C (above), so they were
-       taken out again and the row stays pending.
+       ota_loop operating point failed at tt -20 C (above). Attempt 2: 2 um
+       and 4 um at 0.13 um gave 1.357 ns at ss, since at ss -20 C the
+       mid-rail drive is near threshold in both devices and the shorter
+       devices' threshold is higher. With the reset-state fixture below,
+       attempt 1's gates are kept: 0.202, 0.131 and 0.098 ns at ss, tt and
+       ff (switches bench, schematic), with every ota_loop row met at all
+       six points on the extraction.
    * - In the ss converter run the stage thresholds were compressed: t5 - t3
        read 0.0995 to 0.1036 V instead of 0.125 V, and t6 - t2 0.224 to
        0.230 V instead of 0.250 V. The comparator bench, which feeds each tap
@@ -299,15 +301,22 @@ and the fix that was taken.
        the 75 kohm that the 400 kohm ladder shows between t5 and t3. The
        expected difference is about 109 mV at tt. Tap capacitors only smooth
        the ripple, since the load is an average current.
-     - Not fixed yet. The taps bench (benches/taps.sp) puts the ladder, the
-       reference decoupling and all 19 comparators on the phase generator
-       and reads every stage comparator's threshold from a 4 mV staircase
-       once the taps have settled. At tt it was stopped after 30 CPU-minutes
-       without an answer, so it is not a row in the sign-off configuration; it is
-       run by hand from crossings/crossings.toml. The ladder that the
-       estimate above suggests (outer segments 46.3 kohm, t6 to t5
-       48.4 kohm, t5 to t4 59.6 kohm, 401 kohm in all at 1.35 uA) waits
-       for that bench's figures.
+     - The segments are sized for that load, so that the taps sit at their
+       ideal levels at the sampling instants: 44.4 kohm for the two outer
+       segments at each end, 49.6 kohm from t6 to t5 and from t3 to t2, and
+       63.0 kohm from t5 to t4 and from t4 to t3 (403 kohm in all). Each
+       comparator moves 1.17 fC a cycle at tt (18.7 fF, with the switch
+       junctions and the gate side), 1.16 fC at ss (tapload bench, one
+       comparator on ideal taps). With that load on the new ladder, t5 - t3
+       reads 124.9 mV (odd stages) and 125.7 mV (even) at tt, 122.0 and
+       122.6 mV at ss, and t6 - t2 250.3 and 248.1 mV (tapload bench,
+       schematic); the rest follows the resistor corner. The comparator
+       bench now feeds its comparators from the ladder itself, with the
+       other comparators stood in for by two resistors (t5 to t3 and t6 to
+       t2) that give the same tap levels, within 0.02 mV at tt and 0.07 mV
+       at ss of the switched load (tapload bench). Its threshold error is
+       2.1 mV at tt, 7.7 mV at ss and 3.8 mV at ff (comparator bench,
+       schematic).
    * - After the stage-1 views were split into device-only subcircuits and
        wrappers for LVS, the ota_loop operating point failed at tt -20 C
        (Newton, dynamic and true gmin stepping and source stepping), and the
@@ -324,8 +333,29 @@ and the fix that was taken.
        its own. The inductors stay open above 1 Hz. The schematic then
        converged at tt -20 C by dynamic gmin stepping with the summing nodes
        within 0.4 uV of vcmi. On the extracted mdac1_core the operating point
-       still fails at tt and ss -20 C, so ota_loop keeps the schematic
-       mdac1_core and that item stays in signoff/pending.
+       still failed at tt and ss -20 C, and the schematic then failed at ff
+       -20 C; the next row closes it.
+   * - The ota_loop operating point failed at ff -20 C on the schematic and
+       at tt and ss -20 C on the extracted mdac1_core. Alone, source
+       stepping stalled at 0.4 to 22% of the supply at three of the six
+       points, gmin stepping failed at two, and plain Newton reached NaN.
+     - The boosted plates of the bootstraps and the CMFB control nodes have
+       almost no DC path, and the PSP model limits no Newton step. The
+       fixture also kept a 73 dB DC loop around each OTA.
+     - The DC solution is the stage in its reset state: each summing node
+       reaches vcmi through a 1 TH inductor and a second one shorts each
+       amplify-loop OTA's outputs, so the output common mode is the CMFB's;
+       the inductors are open from 1 Hz. Every node has 10 Gohm to ground,
+       which moved the figures by at most 0.002 deg, 0.0015 dB and
+       0.025 mV. The search runs Newton, gmin stepping and source stepping,
+       and the transient fallback is off, so a point that is not found
+       stops the run and fails every row. Both AC runs keep the operating
+       point. Every ota_loop row is then met at all six points on the
+       extracted mdac1_core (phase margin 76.4 deg or more, gain margin
+       7.30 dB or more, ota_loop bench); at tt and ff -20 C only source
+       stepping converged. The stage-1 common-mode loop is opened in the
+       schematic leaves (ota1_core, ota1_cmfb, mdac1_sc), since the drawn
+       core can only be opened after the CMFB.
    * - At the start of amplify the summing nodes of stages 3 to 8 dipped to
        -0.14 to -0.18 V at ss in the converter, which forward-biases the
        junctions of the summing switches.
@@ -342,15 +372,68 @@ and the fix that was taken.
        2.98 us of its 3.7 us with "timestep too small" on node refp (CI run
        of this revision), so ff gave no codes. On the schematic the same
        deck converted at ff within 0.595 LSB.
-     - Not found yet. The deck runs at reltol 1e-3 and trtol 20, which were
-       chosen against the schematic.
-     - Open. The ramp row stands in signoff/pending for ff.
+     - KLU. The same failure on refp came at tt once trtol was raised to 50
+       (1.656 us, as stb2 rose), with time steps cut by eight down to
+       2.5e-21 s without a converged point. The same tt deck with the
+       default sparse solver passed that point. KLU keeps its pivot order
+       when it refactors, and at steps that short the companion
+       conductance of the 20 pF reference decoupling swamps the rest of
+       the matrix.
+     - The converter deck uses the default sparse solver, and trtol 50,
+       which took 27% fewer Newton iterations than trtol 20 over 300 ns at
+       tt with the stage-1 residues within 6 uV of a reltol 1e-4, trtol 7
+       run from the third cycle on.
    * - psrr_mismatch gives 0.999 LSB on mismatch sample 3 at tt with the
        extracted stage 1 (0.098 LSB on the schematic), against 0.5 LSB.
        Samples 1 and 2 give 0.031 and 0.112 LSB, and the locked psrr row
        0.12 LSB at ss.
-     - Not found yet. The shift sits in the zero-residue sample, where a
-       ripple of 20 mV should move the residue least, so a drift after the
-       start that differs between the ripple and the quiet runs is more
-       likely than supply rejection.
-     - Open. The row stands in signoff/pending.
+     - The clock started low, so the operating point left ota1 in amplify
+       with its summing nodes floating and its outputs near vdda, where
+       they followed the ripple. The output common mode at the end of the
+       first sample differed by 37 mV between the runs (tt, sample 3), and
+       the zero-residue sample came out at -3.31, -2.58 and -1.50 mV in the
+       quiet, sine and quarter-period runs.
+     - The clock starts high, so every run starts in track with the
+       summing nodes on vcmi and the outputs shorted, and the input steps
+       2 ns into each track phase, after the residue is sampled. Samples
+       1 to 3 then give 0.035, 0.042 and 0.037 LSB, and the nominal runs
+       0.035, 0.031 and 0.043 LSB at tt, ss and ff (psrr bench, extracted
+       stage 1).
+   * - With short warm-ups the settling bench read part of a slow start-up
+       drift as settling error: the -0.49 V residue moved 210 uV and then
+       88 uV between successive samples after a 50 ns start (ss, -20 C).
+       The old 0.079 LSB at ss, -20 C was partly this drift.
+     - The drift is slower than a sample, and a residue read in a later
+       phase carries it.
+     - Each of two 60 ns amplify phases is read twice, where a 22.5 ns
+       phase would be sampled and at its own end, and the error is their
+       difference, so the drift cancels. The input steps 2 ns into track,
+       since a full-scale step during amplify moved the residue by 2.6 mV,
+       and still by 0.6 mV 4.5 ns later. Worst error 0.042 LSB (ss, 85 C,
+       settling bench, extracted stage 1).
+   * - The stress bench held every step to 20 ps, its tran step, at ff.
+     - ngspice takes the print step as the step limit when none is given.
+     - A 50 ps step limit; every figure moved by 0.21 mV or less.
+   * - The comparator bench's threshold depended on how its operating
+       point was found: the project's 200 ns pseudo-transient left the
+       ladder taps up to 16 mV short of their levels, since their time
+       constant is about 400 ns.
+     - The pseudo-transient is shorter than the ladder's settling.
+     - The bench finds its operating point by Newton and gmin stepping,
+       with a 1 us start-up transient as a fallback, and every run checks
+       that t5 - t3 moves less than 20 uV over its first nanosecond;
+       otherwise 1000 mV is added to the threshold error, so the row fails.
+   * - comparator_decision reads 0.673 ns at ss against 0.5 ns on the
+       loaded taps.
+     - About 0.43 ns of it is regeneration from a sub-millivolt imbalance:
+       the capacitive divider (gain about 0.3) leaves about 0.3 mV at the
+       gates for 1 mV at the input. Tail current and gate common mode only
+       shorten the first 0.24 ns.
+     - Open, with five attempts at ss (comparator bench, schematic, each
+       with only the comparator changed): kick capacitors 1.6 to 2.2 um
+       (gate common mode 21 mV higher), 0.619 ns and 9.19 mV of threshold
+       error; tail 4 to 8 um, 0.642 ns and 8.69 mV; both with the latch
+       NMOS at 0.13 um, 0.687 ns and 10.31 mV; both with the latch NMOS at
+       0.4 um, no threshold (start-up failed); both together, 0.589 ns and
+       10.19 mV. None closes the row and each costs offset, so the design
+       is unchanged.

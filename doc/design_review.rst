@@ -138,10 +138,12 @@ plan as it was written.
        the input against 0.20 LSB of budget for gain and ratio.
      - The joined mdac1 is drawn and checked by LVS as one cell, and its whole
        extraction is simulated in the settling, psrr and converter benches.
-       ota_loop keeps the two leaves and adds the extracted capacitance of the
-       joining wires.
-     - The stage-1 layout is not drawn yet. The rule stands in its pending
-       row (stage1_layout) until it is.
+       ota_loop opens the drawn mdac1_core at the OTA's output pins (T1).
+     - settling, psrr and converter simulate the extraction of mdac1, and
+       the differential loops of ota_loop that of mdac1_core. The stage-1
+       common-mode loop of ota_loop is opened between ota1's core and its
+       CMFB, which the drawn core does not expose, so it runs on the
+       schematic leaves.
    * - S2
      - major
      - The psrr bench ran matched halves at zero input, so a supply ripple
