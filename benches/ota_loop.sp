@@ -64,7 +64,16 @@ Xl36 nc36 0 ibload
 Xl37 nc37 0 ibload
 Xl38 nc38 0 ibload
 
-XLAD    refp   refn   t2     t3     t4     t5     t6     0 ladder
+* ideal ladder taps
+* The taps only bias the threshold side of the sampling comparators, which
+* is in no loop. With the ladder itself the operating point was not found
+* at ss and ff 85 C once its segments were resized; with these sources the
+* figures at ff 85 C are those that the old ladder gave.
+Vt2     t2     0      0.475
+Vt3     t3     0      0.5375
+Vt4     t4     0      0.6
+Vt5     t5     0      0.6625
+Vt6     t6     0      0.725
 
 * ------------------------------------------------------------------------------
 * next stage in its sampling phase
