@@ -47,23 +47,19 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 + i(VDDA) i(VDDD) i(VVCM)
 
 * 4 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic.
-* The whole converter runs at reltol 1e-3, trtol 50 and a 2 ns step limit,
-* not the sign-off's reltol 1e-4 and trtol 7, which take four times the
-* Newton iterations. Over 300 ns at tt (extracted stage 1) the stage-1
-* residues at the end of amplify agree within 6 uV between the two from the
-* third cycle on; trtol 20 took 37% more iterations and agreed within 12 uV.
-* The clock guard in the post still refuses any run whose steps skip a clk
-* edge.
-* Every node has 10 Gohm to ground (rshunt). Without it the run stopped
-* with "timestep too small" on refp, the steps cut by eight down to
-* 2.5e-21 s, each time within 1.5 ns of a clk edge as the strobes switched
-* (tt at 0.556 us, and with KLU tt at 1.656 us and ff at 2.981 us). The
-* same tt deck with the shunt passed 0.556 us with the stage-1 residues
-* within 2 uV. The likely cause is the one that ota_loop met: nodes with
-* almost no DC path (the bootstraps' boosted plates, the CMFB control
-* nodes), on which the PSP model's unlimited Newton steps go astray. The
-* shunt leaks 0.06 nA at 0.6 V, 1.5 uV on a held stage-1 sample.
-.options reltol=1e-3 trtol=50 rshunt=1e10
+* The whole converter runs at reltol 1e-3, trtol 20 and a 2 ns step limit,
+* not the sign-off's reltol 1e-4 and trtol 7, which take about three times
+* the Newton iterations. Over 300 ns at tt (extracted stage 1) the stage-1
+* residues at the end of amplify agree within 12 uV between the two from
+* the third cycle on. The clock guard in the post refuses any run whose
+* steps skip a clk edge.
+* trtol 50 took 27% fewer iterations, but the run then stopped with
+* "timestep too small" on refp within 1.5 ns of a clk edge as the strobes
+* switched (tt at 0.556 and 0.631 us, ss at 0.732 us): a Newton step left
+* a NaN that ngspice carried down to steps of 2.5e-21 s.
+* Every node has 10 Gohm to ground (rshunt), which leaks 0.06 nA at 0.6 V,
+* 1.5 uV on a held stage-1 sample.
+.options reltol=1e-3 trtol=20 klu rshunt=1e10
 .tran 0.1n 3.7u 0 2n
 
 .control

@@ -370,19 +370,17 @@ and the fix that was taken.
        the schematic.
    * - The converter at ff, 85 C, with the extracted stage 1, stopped at
        2.98 us of its 3.7 us with "timestep too small" on node refp (CI run
-       of this revision), so ff gave no codes. On the schematic the same
+       of f1a65da), so ff gave no codes. On the schematic the same
        deck converted at ff within 0.595 LSB.
-     - KLU. The same failure on refp came at tt once trtol was raised to 50
-       (1.656 us, as stb2 rose), with time steps cut by eight down to
-       2.5e-21 s without a converged point. The same tt deck with the
-       default sparse solver passed that point. KLU keeps its pivot order
-       when it refactors, and at steps that short the companion
-       conductance of the 20 pF reference decoupling swamps the rest of
-       the matrix.
-     - The converter deck uses the default sparse solver, and trtol 50,
-       which took 27% fewer Newton iterations than trtol 20 over 300 ns at
-       tt with the stage-1 residues within 6 uV of a reltol 1e-4, trtol 7
-       run from the third cycle on.
+     - A Newton step at a time point within 1.5 ns of a clk edge, as the
+       strobes switch, takes some device to NaN (ngspice's debug output
+       names the first node that it checks, refp), and ngspice then fails
+       at every step size down to 2.5e-21 s. The same failure came at tt
+       (0.556 and 0.631 us) and ss (0.732 us) with trtol 50, with and
+       without KLU, with and without a 10 Gohm shunt on every node.
+     - The converter deck keeps trtol 20 (residues within 12 uV of a
+       reltol 1e-4, trtol 7 run over 300 ns at tt) with KLU and the 10 Gohm
+       shunt. The README's results say which corners then converted.
    * - psrr_mismatch gives 0.999 LSB on mismatch sample 3 at tt with the
        extracted stage 1 (0.098 LSB on the schematic), against 0.5 LSB.
        Samples 1 and 2 give 0.031 and 0.112 LSB, and the locked psrr row

@@ -35,10 +35,12 @@ was simulated: layout means that the stage-1 MDAC in that bench is the
 capacitance-only extraction of the drawn mdac1 (settling, psrr and converter),
 and schematic that every block is simulated from its schematic with junction
 areas and estimated wire loads. The sign-off prints "schematic" for the rows
-of those three benches because their locked rows name no cell, but the run's
-netlist holds the extraction of mdac1. ota_loop runs
-the schematic mdac1_core (signoff/pending, stage1_loop_extracted). Rows that
-are not met are listed in signoff/pending with their reasons.
+of those benches because their locked rows name no cell, but the run's
+netlist holds the extraction of mdac1, or in ota_loop that of mdac1_core
+(the differential loops; the stage-1 common-mode loop is opened between
+ota1's core and its CMFB, which the drawn core does not expose, so it runs
+on the schematic leaves). Rows that are not met are listed in
+signoff/pending with their reasons.
 
 | Row | Bench | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -166,7 +168,7 @@ The sources are arranged as follows.
 |---|---|
 | circuits/ | One block a file: bootstrap, ota1, ota2, comparator, mdac1_sc, mdac2_sc, mdac3_sc, phasegen, ladder, bias, refdecap, the drawn cells' views mdac1_core and mdac1, and the levels above (mdac, stage, flash, roan) |
 | layout/ | Layout script of the drawn stage 1 (`make layout` writes build/layout/mdac1_core.gds and mdac1.gds) |
-| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen, the stage-1 testbench that settling and psrr share, the drawn stage's own mdac1_idle, and taps and dip, which run by hand from the crossings configuration |
+| benches/ | ngspice decks: converter, settling, ota_loop, psrr, startup, comparator, switches, stress, phasegen, the stage-1 testbench that settling and psrr share, the drawn stage's own mdac1_idle, taps and dip, which run by hand from the crossings configuration, and tapload, which checks the comparator bench's stand-in for the other comparators' tap load |
 | rtl/ | Correction logic (SystemVerilog) |
 | post/ | Converter post step (raw bits at the logic's capture edges, RTL in Icarus, error and codes) and the clock guard of the converter, settling and psrr runs |
 | signoff/ | Sign-off configurations (roan.toml of kind models, mdac1.toml of kind analog for the drawn stage), the locked limits copy and the pending list |
