@@ -380,7 +380,9 @@ and the fix that was taken.
        without KLU, with and without a 10 Gohm shunt on every node.
      - The converter deck keeps trtol 20 (residues within 12 uV of a
        reltol 1e-4, trtol 7 run over 300 ns at tt) with KLU and the 10 Gohm
-       shunt. The README's results say which corners then converted.
+       shunt. The ramp then converts within 0.992, 0.737 and 1.245 LSB at
+       tt, ss and ff (converter bench, extracted stage 1, CI run of
+       8b5b901).
    * - psrr_mismatch gives 0.999 LSB on mismatch sample 3 at tt with the
        extracted stage 1 (0.098 LSB on the schematic), against 0.5 LSB.
        Samples 1 and 2 give 0.031 and 0.112 LSB, and the locked psrr row
@@ -407,8 +409,8 @@ and the fix that was taken.
        phase would be sampled and at its own end, and the error is their
        difference, so the drift cancels. The input steps 2 ns into track,
        since a full-scale step during amplify moved the residue by 2.6 mV,
-       and still by 0.6 mV 4.5 ns later. Worst error 0.042 LSB (ss, 85 C,
-       settling bench, extracted stage 1).
+       and still by 0.6 mV 4.5 ns later. Worst error 0.041 LSB (ss, 85 C,
+       settling bench, extracted stage 1, CI run of 8b5b901).
    * - The stress bench held every step to 20 ps, its tran step, at ff.
      - ngspice takes the print step as the step limit when none is given.
      - A 50 ps step limit; every figure moved by 0.21 mV or less.

@@ -29,7 +29,7 @@ areas and estimated wire loads.
 
 The table below gives every row of the sign-off configuration with its worst
 figure over the runs of its bench, from `signoff run signoff/roan.toml` in the
-CI run (`make check` on a clean clone, 8 cores) of revision f1a65da, at the corner,
+CI run (`make check` on a clean clone, 8 cores) of revision 8b5b901, at the corner,
 temperature or mismatch sample named under Where. The Netlist column says what
 was simulated: layout means that the stage-1 MDAC in that bench is the
 capacitance-only extraction of the drawn mdac1 (settling, psrr and converter),
@@ -44,84 +44,86 @@ signoff/pending with their reasons.
 
 | Row | Bench | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | converter | at most 1.5 | 0.8498 | LSB | tt | layout (mdac1) | met |
-| ramp | converter | at most 1.5 | 0.8498 | LSB | tt and ss (ff stopped at 2.98 us, no codes) | layout (mdac1) | missed at ff (no codes) |
-| power | converter | at most 14 | 4.9736 | mW | tt | layout (mdac1) | met |
-| agreement | converter | at most 2 |  | LSB |  |  | not measured |
-| settling | settling | at most 0.25 | 0.079053 | LSB | ss temp=-20 | layout (mdac1) | met |
-| ota_gain | ota_loop | at least 72 | -1 | dB | ff temp=-20 | schematic | missed |
-| ota_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
-| psrr | psrr | at most 0.5 | 0.12094 | LSB | ss | layout (mdac1) | met |
-| ota2_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
-| cm_phase_margin | ota_loop | at least 45 | -1 | deg | ff temp=-20 | schematic | missed |
-| bias_startup | startup | at most 10 | 0.18411 | us | ss temp=-20 | schematic | met |
-| sndr | model | at least 55 |  | dB |  |  | not measured |
+| function_typical | converter | at most 1.5 | 0.9921 | LSB | tt | layout (mdac1) | met |
+| ramp | converter | at most 1.5 | 1.245 | LSB | ff | layout (mdac1) | met |
+| power | converter | at most 14 | 4.98865 | mW | tt | layout (mdac1) | met |
+| agreement | converter | at most 2 |  | LSB |  |  | not measured (pending) |
+| settling | settling | at most 0.25 | 0.04096 | LSB | ss temp=85 | layout (mdac1) | met |
+| ota_gain | ota_loop | at least 72 | 72.9422 | dB | ff temp=85 | layout (mdac1_core) | met |
+| ota_phase_margin | ota_loop | at least 60 | 76.351 | deg | ff temp=85 | layout (mdac1_core) | met |
+| psrr | psrr | at most 0.5 | 0.0427399 | LSB | ff | layout (mdac1) | met |
+| ota2_phase_margin | ota_loop | at least 60 | 76.1243 | deg | ff temp=85 | layout (mdac1_core) | met |
+| cm_phase_margin | ota_loop | at least 45 | 71.5862 | deg | ff temp=85 | layout (mdac1_core) | met |
+| bias_startup | startup | at most 10 | 0.178665 | us | ss temp=85 | schematic | met |
+| sndr | model | at least 55 |  | dB |  |  | not measured (pending) |
 | sndr_stretch | model | at least 58 |  | dB |  |  | (stretch) not measured |
 | rate_40msps | converter40 | at most 1.5 |  | LSB |  |  | (stretch) not measured |
-| logic_bench | logic_bench | at most 0 |  |  |  |  | not measured |
-| logic_reset | logic_reset | at most 0 |  |  |  |  | not measured |
-| logic_setup_slack | logic_flow | at least 0 |  | ns |  |  | not measured |
-| logic_hold_slack | logic_flow | at least 0 |  | ns |  |  | not measured |
-| logic_route | logic_flow | at most 0 |  |  |  |  | not measured |
-| ota_loop_bw | ota_loop | at least 90 | -1 | MHz | ff temp=-20 | schematic | missed |
-| ota2_loop_bw | ota_loop | at least 90 | -1 | MHz | ff temp=-20 | schematic | missed |
-| ota2_gain | ota_loop | at least 72 | -1 | dB | ff temp=-20 | schematic | missed |
-| ota3_phase_margin | ota_loop | at least 60 | -1 | deg | ff temp=-20 | schematic | missed |
-| ota_gain_margin | ota_loop | at least 6 | -1 | dB | ff temp=-20 | schematic | missed |
-| ota1_cm_level | ota_loop | at least -10, at most 10 | 999 | mV | ff temp=-20 | schematic | missed |
-| ota2_cm_level | ota_loop | at least -10, at most 10 | 999 | mV | ff temp=-20 | schematic | missed |
-| settling_mismatch | settling | at most 0.25 | 0.033331 | LSB | tt sample 3 | layout (mdac1) | met |
-| psrr_mismatch | psrr | at most 0.5 | 0.99859 | LSB | tt sample 3 | layout (mdac1) | missed |
-| comparator_threshold | comparator | at most 50 | 5.4375 | mV | ss | schematic | met |
+| logic_bench | logic_bench | at most 0 |  |  |  |  | not measured (pending) |
+| logic_reset | logic_reset | at most 0 |  |  |  |  | not measured (pending) |
+| logic_setup_slack | logic_flow | at least 0 |  | ns |  |  | not measured (pending) |
+| logic_hold_slack | logic_flow | at least 0 |  | ns |  |  | not measured (pending) |
+| logic_route | logic_flow | at most 0 |  |  |  |  | not measured (pending) |
+| ota_loop_bw | ota_loop | at least 90 | 106.325 | MHz | ss temp=85 | layout (mdac1_core) | met |
+| ota2_loop_bw | ota_loop | at least 90 | 98.2289 | MHz | ss temp=85 | layout (mdac1_core) | met |
+| ota2_gain | ota_loop | at least 72 | 72.6849 | dB | ss temp=85 | layout (mdac1_core) | met |
+| ota3_phase_margin | ota_loop | at least 60 | 79.9349 | deg | ff temp=85 | layout (mdac1_core) | met |
+| ota_gain_margin | ota_loop | at least 6 | 7.29948 | dB | ff temp=-20 | layout (mdac1_core) | met |
+| ota1_cm_level | ota_loop | at least -10, at most 10 | 4.46467 | mV | ss temp=85 | layout (mdac1_core) | met |
+| ota2_cm_level | ota_loop | at least -10, at most 10 | 3.09951 | mV | ff temp=85 | layout (mdac1_core) | met |
+| settling_mismatch | settling | at most 0.25 | 0.03456 | LSB | tt sample 2 | layout (mdac1) | met |
+| psrr_mismatch | psrr | at most 0.5 | 0.0379911 | LSB | tt sample 1 | layout (mdac1) | met |
+| comparator_threshold | comparator | at most 50 | 7.6875 | mV | ss | schematic | met |
+| comparator_threshold_mismatch | comparator | at most 50 | 40.0625 | mV | tt sample 2 | schematic | met |
 | comparator_undecided | comparator | at most 0 | 0 |  | tt | schematic | met |
-| comparator_decision | comparator | at most 0.5 | 0.64723 | ns | ss | schematic | missed |
-| comparator_dac_wrong | comparator | at most 100 | 4.6509 | mV | tt | schematic | met |
+| comparator_decision | comparator | at most 0.5 | 0.673002 | ns | ss | schematic | missed (pending) |
+| comparator_dac_wrong | comparator | at most 100 | 4.58698 | mV | tt | schematic | met |
 | comparator_q_hold | comparator | at most 0 | 0 |  | tt | schematic | met |
-| switch_boot_resistance | switches | at most 200 | 72.032 | ohm | ss | schematic | met |
-| switch_sum_tau | switches | at most 0.3 | 0.22181 | ns | ss | schematic | met |
-| switch_dac_tau | switches | at most 0.3 | 0.17052 | ns | ss | schematic | met |
-| switch_cmfb_tau | switches | at most 0.3 | 1.1776 | ns | ss | schematic | missed |
-| switch_comparator_tau | switches | at most 0.3 | 0.23697 | ns | ss | schematic | met |
-| bootstrap_stress | stress | at most 1.32 | 1.3087 | V | ff | schematic | met |
-| phase_gap_min | phasegen | at least 0.5 | 0.67568 | ns | ff | schematic | met |
-| phase_gap_max | phasegen | at most 1.5 | 1.1192 | ns | ss | schematic | met |
-| phase_early_min | phasegen | at least 0.3 | 0.36183 | ns | ff | schematic | met |
+| switch_boot_resistance | switches | at most 200 | 72.03205 | ohm | ss | schematic | met |
+| switch_sum_tau | switches | at most 0.3 | 0.2218079 | ns | ss | schematic | met |
+| switch_dac_tau | switches | at most 0.3 | 0.1705228 | ns | ss | schematic | met |
+| switch_cmfb_tau | switches | at most 0.3 | 0.202035 | ns | ss | schematic | met |
+| switch_comparator_tau | switches | at most 0.3 | 0.2369713 | ns | ss | schematic | met |
+| bootstrap_stress | stress | at most 1.32 | 1.308699 | V | ff | schematic | met |
+| phase_gap_min | phasegen | at least 0.5 | 0.67565 | ns | ff | schematic | met |
+| phase_gap_max | phasegen | at most 1.5 | 1.119191 | ns | ss | schematic | met |
+| phase_early_min | phasegen | at least 0.3 | 0.361402 | ns | ff | schematic | met |
 | phase_early_max | phasegen | at most 0.6 | 0.48304 | ns | ss | schematic | met |
 
 ### 1.1 CPU time
 
 CI must finish within 120 minutes of wall time on a machine that may have
 only 2 cores, so `make check` must stay within 150 CPU-minutes for the rows
-that exist now. It does not yet (signoff/pending, ci_cpu). The table below
-gives each bench's runs and their summed run time in the CI run of this
-revision on an 8-core machine (`nproc` 8), from the start and end of each
-run's files. ngspice runs on one thread, so a run's time is close to its CPU
-time, but the runs shared the machine with each other and with the crossings
-run, which stretches them. .ci/run prints the whole run's wall and CPU time
-(user plus system time of every process, from /usr/bin/time) at its end:
-3861 s and 327.6 CPU-minutes in that run.
+that exist now. It does not yet (signoff/pending, ci_cpu). .ci/run prints
+the whole run's wall and CPU time (user plus system time of every process,
+from /usr/bin/time) at its end: 3546 s and 264.5 CPU-minutes in the CI run
+of 8b5b901 on an 8-core machine (`nproc` 8). The table below gives each
+bench's runs and their summed run time in that run, from the start and end
+of each run's files. ngspice runs on one thread, but for most of that run
+the machine also carried three converter runs and the crossings run of
+other work, so these wall minutes overstate the CPU time, whose sum is the
+264.5 CPU-minutes above.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| converter | 3 | tt 51, ss 57, ff 39 (stopped at 2.98 us) | 147 |
-| psrr | 6 | 8.3 | 49.6 |
-| settling | 9 | 4.8 | 42.8 |
-| ota_loop | 6, and 6 reruns for the planted fault | 4.9 | 29.5, and about as much for the fault |
-| comparator | 3 | 6.0 | 17.9 |
-| phasegen | 3 | 3.0 | 9.0 |
-| stress | 3 | 2.2 | 6.5 |
-| switches | 3 | 1.2 | 3.7 |
-| startup | 6 | 0.33 | 2.0 |
-| mdac1.toml (DRC, LVS, extraction, 3 runs, layout fault) | | | about 1.6 |
-| total | | | about 335 (the CI run: 327.6 CPU-minutes, 64 minutes of wall time) |
+| converter | 3 | tt 50.5, ss 53.1, ff 47.6 | 151.2 |
+| psrr | 6 | 7.5 to 10.2 | 53.3 |
+| ota_loop | 6 | 4.2 to 11.3 | 44.2 |
+| settling | 9 | 2.9 to 4.2 | 32.2 |
+| comparator | 6 (3 corners, 3 mismatch samples) | 3.4 to 4.8 | 25.2 |
+| ota_loop for the planted fault | 6 | 2.5 to 4.3 | 21.0 |
+| phasegen | 3 | 1.0 to 1.2 | 3.2 |
+| stress | 3 | 0.9 to 1.3 | 3.4 |
+| switches | 3 | 1.1 to 1.2 | 3.4 |
+| startup | 6 | 0.2 to 0.3 | 1.4 |
+| mdac1.toml (DRC, LVS, extraction, mdac1_idle at 3 corners, layout fault) | 3 | 0.2 to 0.3 | 0.7, and under a minute for DRC, LVS and extraction |
 
-The converter on the extracted stage 1 takes about 50 minutes a corner in
-that run, against 36 CPU-minutes on the schematic measured alone at tt
-(KLU and the 200 ns pseudo-transient start are in), and it dominates the
-total. About 70% of its time points fall in the 3 ns after each clk edge,
-where the phase generator, the bootstraps and 19 comparator latches switch
-one after the other, and about a quarter are rejected for truncation error
-(a 330 ns run took the same 7911 iterations with itl4 at 10 and at 40).
+The converter on the extracted stage 1 dominates. It runs at reltol 1e-3
+and trtol 20 with KLU; trtol 50 took 27% fewer Newton iterations but
+stopped with "timestep too small" at tt and ss (doc/design_notes.rst,
+section 1.3). About 70% of its time points fall in the 3 ns after each clk
+edge, where the phase generator, the bootstraps and 19 comparator latches
+switch one after the other. The extraction holds 387 devices for the 122 of
+the schematic stage 1, since every finger is extracted as its own device.
 
 ## 2 Use
 
