@@ -54,9 +54,10 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 * the third cycle on. The clock guard in the post refuses any run whose
 * steps skip a clk edge.
 * trtol 50 took 27% fewer iterations, but the run then stopped with
-* "timestep too small" on refp within 1.5 ns of a clk edge as the strobes
-* switched (tt at 0.556 and 0.631 us, ss at 0.732 us): a Newton step left
-* a NaN that ngspice carried down to steps of 2.5e-21 s.
+* "timestep too small" on refp within 2 ns after a clk edge (tt at 0.556
+* and 0.631 us, ss at 0.732 us): a Newton step left a NaN that ngspice
+* carried down to steps of 2.5e-21 s. At 0.556 us stb2 was rising and stb1
+* falling.
 * Every node has 10 Gohm to ground (rshunt), which leaks 0.06 nA at 0.6 V,
 * 1.5 uV on a held stage-1 sample.
 .options reltol=1e-3 trtol=20 klu rshunt=1e10

@@ -23,9 +23,9 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 .include $ROOT/benches/stage1_bench.inc
 * trtol 20 and the step limit as in the settling bench
 * 10 Gohm from every node to ground: without it the pseudo-transient start
-* failed with "timestep too small" at ss 85 C once the CMFB refresh gates
-* were widened (settling bench, extracted stage 1), and with it the run gave
-* 0.041 LSB. It leaks 0.06 nA at 0.6 V.
+* failed with "timestep too small" at ss 85 C after the CMFB refresh gates
+* were widened and the ladder resized (settling bench, extracted stage 1),
+* and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V.
 .options klu trtol=20 rshunt=1e10
 .param ripple=0.02 delay=0
 

@@ -26,9 +26,9 @@ ROAN stage-1 settling at 55% clk duty against long amplify phases
 * trtol 20 instead of 7 takes a quarter fewer Newton iterations and moved
 * the residues by at most 2 uV. At trtol 200 they moved by up to 0.47 mV.
 * 10 Gohm from every node to ground: without it the pseudo-transient start
-* failed with "timestep too small" at ss 85 C once the CMFB refresh gates
-* were widened (settling bench, extracted stage 1), and with it the run gave
-* 0.041 LSB. It leaks 0.06 nA at 0.6 V.
+* failed with "timestep too small" at ss 85 C after the CMFB refresh gates
+* were widened and the ladder resized (settling bench, extracted stage 1),
+* and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V.
 .options klu trtol=20 rshunt=1e10
 
 * ------------------------------------------------------------------------------

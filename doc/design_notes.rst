@@ -372,12 +372,14 @@ and the fix that was taken.
        2.98 us of its 3.7 us with "timestep too small" on node refp (CI run
        of f1a65da), so ff gave no codes. On the schematic the same
        deck converted at ff within 0.595 LSB.
-     - A Newton step at a time point within 1.5 ns of a clk edge, as the
-       strobes switch, takes some device to NaN (ngspice's debug output
-       names the first node that it checks, refp), and ngspice then fails
-       at every step size down to 2.5e-21 s. The same failure came at tt
-       (0.556 and 0.631 us) and ss (0.732 us) with trtol 50, with and
-       without KLU, with and without a 10 Gohm shunt on every node.
+     - A Newton step within 2 ns after a clk edge takes the solution to
+       NaN (ngspice's debug output reports refp as NaN, likely only the
+       first node that it checks), and ngspice then fails at every step
+       size down to 2.5e-21 s. At 0.556 us stb2 was rising and stb1
+       falling. With trtol 50 the same failure came at tt with KLU
+       (1.656 us) and without it (0.556 us, and 0.631 us with a 10 Gohm
+       shunt on every node), and at ss without KLU and with the shunt
+       (0.732 us).
      - The converter deck keeps trtol 20 (residues within 12 uV of a
        reltol 1e-4, trtol 7 run over 300 ns at tt) with KLU and the 10 Gohm
        shunt. The ramp then converts within 0.992, 0.737 and 1.245 LSB at
