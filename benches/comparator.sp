@@ -12,6 +12,7 @@
 .param dl55 = -0.125
 .param dh65 = 0.125
 .param dl65 = -0.125
+.param search = 1
 
 * ------------------------------------------------------------------------------
 * supplies, clock and phase generator
@@ -117,16 +118,30 @@ Xh65 inph65 innh65 t5 t3 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase c
 Xl65 inpl65 innl65 t3 t5 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dl65}
 
 
+* lowest latch split of the four, which ends a search step
+.if (search == 1)
+Bdecided decided 0 V=min(min(abs(v(xh55.xcmp.sa0)-v(xh55.xcmp.sa1)), abs(v(xl55.xcmp.sa0)-v(xl55.xcmp.sa1))),
++ min(abs(v(xh65.xcmp.sa0)-v(xh65.xcmp.sa1)), abs(v(xl65.xcmp.sa0)-v(xl65.xcmp.sa1))))
+.endif
+
+
 .control
 
 * Newton and gmin stepping first, and a pseudo-transient of 1 us if they
 * fail: the configuration's 200 ns one leaves the taps up to 16 mV from
 * their DC levels. Every run checks that t5 - t3 holds within 20 uV over
 * the first nanosecond, before any switch moves, which bounds what is left
-* unsettled to about 1 mV. The optran line follows each reset, which drops
-* it.
-optran 1 1 1 10n 1u 100n
+* unsettled to about 1 mV. Newton alone fails here, but gmin stepping from
+* where it stops takes 226 iterations in all at tt, against 326 alone.
+optran 0 1 1 10n 1u 100n
 let tap_op_errors = 0
+
+* input common modes as netlisted
+let cm = vector(4)
+let cm[0] = (@v.xh55.vip[dc]+@v.xh55.vin[dc])/2
+let cm[1] = (@v.xl55.vip[dc]+@v.xl55.vin[dc])/2
+let cm[2] = (@v.xh65.vip[dc]+@v.xh65.vin[dc])/2
+let cm[3] = (@v.xl65.vip[dc]+@v.xl65.vin[dc])/2
 
 * ------------------------------------------------------------------------------
 * threshold search, 10 halvings of +-64 mV around the ideal
@@ -134,6 +149,9 @@ let tap_op_errors = 0
 * A comparison whose latch outputs are less than half a supply apart at the
 * end counts as a 0 and is counted as undecided. A threshold outside the bracket ends at its edge,
 * which still reads as an error of at least 64 mV.
+* The inputs move by alter, so no step reloads the circuit. A step ends
+* once every latch is half a supply apart, as nothing later is read.
+* ngspice logs each such stop as an interrupted run "without convergence".
 let lo = vector(4)
 let hi = vector(4)
 let lo[0] = 0.125-0.064
@@ -146,20 +164,19 @@ let lo[3] = lo[1]
 let hi[3] = hi[1]
 let undecided = 0
 let mid = vector(4)
+stop when v(decided) > $&half
 
 let iteration = 0
 while iteration < 10
   let mid = (lo+hi)/2
-  let m0 = mid[0]
-  let m1 = mid[1]
-  let m2 = mid[2]
-  let m3 = mid[3]
-  alterparam dh55 = $&m0
-  alterparam dl55 = $&m1
-  alterparam dh65 = $&m2
-  alterparam dl65 = $&m3
-  reset
-  optran 1 1 1 10n 1u 100n
+  let k = 0
+  foreach c h55 l55 h65 l65
+    let vp = cm[k]+mid[k]/2
+    let vn = cm[k]-mid[k]/2
+    alter @v.x{$c}.vip[dc] = $&vp
+    alter @v.x{$c}.vin[dc] = $&vn
+    let k = k+1
+  end
   tran 50p 4n
   let d53 = v(t5)-v(t3)
   meas tran drift find d53 at=1n
@@ -183,6 +200,7 @@ while iteration < 10
   destroy all
   let iteration = iteration+1
 end
+delete all
 
 let threshold = (lo+hi)/2
 let threshold_h055_mv = 1000*threshold[0]
@@ -206,7 +224,10 @@ let threshold_error_mv = 1000*vecmax(error)
 * 1/e^2 of its starting difference, clear of the switch's turn-on edge.
 * The gate common mode is read as the strobe starts to rise.
 * The run ends once the latch has been reset by the next track phase,
-* so its supply charge is that of a whole 50 ns cycle.
+* so its supply charge is that of a whole 50 ns cycle. That charge moves
+* by up to 5% with the path to the operating point (0.2 nV apart) or an
+* added source, so this run is reloaded without the stop source and
+* starts from gmin stepping alone.
 let m0 = hi[0]+1m
 let m1 = lo[1]-1m
 let m2 = hi[2]+0.1m
@@ -215,6 +236,7 @@ alterparam dh55 = $&m0
 alterparam dl55 = $&m1
 alterparam dh65 = $&m2
 alterparam dl65 = $&m3
+alterparam search = 0
 reset
 optran 1 1 1 10n 1u 100n
 tran 10p 30n
