@@ -7,12 +7,11 @@
 .csparam tenth = {vddd/10}
 .csparam third = {0.3*vdd}
 
-* differential input of each comparator, moved by the search below
+* starting differential input of each comparator
 .param dh55 = 0.125
 .param dl55 = -0.125
 .param dh65 = 0.125
 .param dl65 = -0.125
-.param search = 1
 
 * ------------------------------------------------------------------------------
 * supplies, clock and phase generator
@@ -118,11 +117,17 @@ Xh65 inph65 innh65 t5 t3 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase c
 Xl65 inpl65 innl65 t3 t5 p1 p1b p1e p1eb sh1 sh1b stb1 p2 vdda  vddd  compcase cm=0.65 vd={dl65}
 
 
+* Each logic copy starts from a low q, as after a dn decision. Left to the
+* operating point, it rests at its metastable point (q and qb at 0.61 V,
+* 26 uA of supply current) until it falls one way at a time set by
+* rounding, which added about 19% to the supply charge at tt and moved it
+* by up to 7% with the time step.
+.ic v(xh55.q)=0 v(xh55.qb)={vddd} v(xl55.q)=0 v(xl55.qb)={vddd}
+.ic v(xh65.q)=0 v(xh65.qb)={vddd} v(xl65.q)=0 v(xl65.qb)={vddd}
+
 * lowest latch split of the four, which ends a search step
-.if (search == 1)
 Bdecided decided 0 V=min(min(abs(v(xh55.xcmp.sa0)-v(xh55.xcmp.sa1)), abs(v(xl55.xcmp.sa0)-v(xl55.xcmp.sa1))),
 + min(abs(v(xh65.xcmp.sa0)-v(xh65.xcmp.sa1)), abs(v(xl65.xcmp.sa0)-v(xl65.xcmp.sa1))))
-.endif
 
 
 .control
@@ -131,8 +136,9 @@ Bdecided decided 0 V=min(min(abs(v(xh55.xcmp.sa0)-v(xh55.xcmp.sa1)), abs(v(xl55.
 * fail: the configuration's 200 ns one leaves the taps up to 16 mV from
 * their DC levels. Every run checks that t5 - t3 holds within 20 uV over
 * the first nanosecond, before any switch moves, which bounds what is left
-* unsettled to about 1 mV. Newton alone fails here, but gmin stepping from
+* unsettled to about 1 mV. Newton alone fails here, and gmin stepping from
 * where it stops takes 226 iterations in all at tt, against 326 alone.
+* Source stepping takes 145, but leaves t5 - t3 70 uV from there.
 optran 0 1 1 10n 1u 100n
 let tap_op_errors = 0
 
@@ -223,23 +229,28 @@ let threshold_error_mv = 1000*vecmax(error)
 * The time constant of the bottom-plate short is read between 1/e and
 * 1/e^2 of its starting difference, clear of the switch's turn-on edge.
 * The gate common mode is read as the strobe starts to rise.
-* The run ends once the latch has been reset by the next track phase,
-* so its supply charge is that of a whole 50 ns cycle. That charge moves
-* by up to 5% with the path to the operating point (0.2 nV apart) or an
-* added source, so this run is reloaded without the stop source and
-* starts from gmin stepping alone.
-let m0 = hi[0]+1m
-let m1 = lo[1]-1m
-let m2 = hi[2]+0.1m
-let m3 = lo[3]-0.1m
-alterparam dh55 = $&m0
-alterparam dl55 = $&m1
-alterparam dh65 = $&m2
-alterparam dl65 = $&m3
-alterparam search = 0
-reset
-optran 1 1 1 10n 1u 100n
-tran 10p 30n
+* The edges are read from a 4 ns run with 10 ps steps, the supply charge
+* and the held decision from a 30 ns run with 50 ps steps, and the DAC
+* enable of the side not chosen from both. The long run ends once the
+* latch has been reset by the next track phase, so its supply charge is
+* that of a whole 50 ns cycle. Its edges are not read, as the 0.1 mV ones
+* of mismatch sample 2 moved by 10 ps with 50 ps steps.
+let final = vector(4)
+let final[0] = hi[0]+1m
+let final[1] = lo[1]-1m
+let final[2] = hi[2]+0.1m
+let final[3] = lo[3]-0.1m
+let k = 0
+foreach c h55 l55 h65 l65
+  let vp = cm[k]+final[k]/2
+  let vn = cm[k]-final[k]/2
+  alter @v.x{$c}.vip[dc] = $&vp
+  alter @v.x{$c}.vin[dc] = $&vn
+  let k = k+1
+end
+
+* edges
+tran 10p 4n
 let d53 = v(t5)-v(t3)
 meas tran drift find d53 at=1n
 if abs(drift-d53[0]) > 20u
@@ -262,8 +273,8 @@ meas tran tamp when v(p2)=$&half rise=1
 meas tran tp1fall when v(p1)=$&half fall=1
 meas tran tup_h65 when v(xh65.up)=$&half rise=1
 meas tran tdn_l65 when v(xl65.dn)=$&half rise=1
-meas tran wrong_h65 max v(xh65.dn) from=0 to=28n
-meas tran wrong_l65 max v(xl65.up) from=0 to=28n
+meas tran wrong_h65 max v(xh65.dn) from=0 to=4n
+meas tran wrong_l65 max v(xl65.up) from=0 to=4n
 meas tran gp55 find v(xh55.xcmp.gp) when v(stb1)=$&tenth rise=1
 meas tran gn55 find v(xh55.xcmp.gn) when v(stb1)=$&tenth rise=1
 meas tran gp65 find v(xh65.xcmp.gp) when v(stb1)=$&tenth rise=1
@@ -276,8 +287,6 @@ let dtarget1 = dstart/exp(1)
 let dtarget2 = dstart/exp(2)
 meas tran tsettle1 when dbottom=$&dtarget1 fall=1
 meas tran tsettle2 when dbottom=$&dtarget2 fall=1
-meas tran ia avg i(vddap) from=0n to=30n
-meas tran id avg i(vdddp) from=0n to=30n
 
 let decision_ns = 1e9*max(tdec_h55-tstb, tdec_l55-tstb)
 let comp_short_tau_ns = 1e9*(tsettle2-tsettle1)
@@ -286,11 +295,26 @@ let strobe_delay_ns = 1e9*(tstb-tp1fall)
 let start_h65 = max(tamp, tdec_h65)
 let start_l65 = max(tamp, tdec_l65)
 let dac_delay_ns = 1e9*max(tup_h65-start_h65, tdn_l65-start_l65)
-let dac_wrong_mv = 1000*max(wrong_h65, wrong_l65)
 let gate_cm055_v = (gp55+gn55)/2
 let gate_cm065_v = (gp65+gn65)/2
 let gate_cm_v = gate_cm055_v
 let gate_cm_shift_mv = 1000*max(abs(gate_cm055_v-vcmc55), abs(gate_cm065_v-vcmc55))
+let wrong_early = max(wrong_h65, wrong_l65)
+set wrong_early = "$&wrong_early"
+
+print tap_op_errors tap53_mv tap62_mv
+print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
+print undecided
+print decision_ns dac_delay_ns comp_short_tau_ns comp_short_settle_ns strobe_delay_ns
+print gate_cm_v gate_cm055_v gate_cm065_v gate_cm_shift_mv
+
+* whole cycle
+tran 10p 30n 0 50p
+meas tran wrong_late_h65 max v(xh65.dn) from=4n to=28n
+meas tran wrong_late_l65 max v(xl65.up) from=4n to=28n
+meas tran ia avg i(vddap) from=0n to=30n
+meas tran id avg i(vdddp) from=0n to=30n
+let dac_wrong_mv = 1000*max(max(wrong_late_h65, wrong_late_l65), $wrong_early)
 let power_uw = -1e6*(ia+id)*2*$&half*30/50
 
 * The logic copy must still hold each decision after the latch has reset.
@@ -307,11 +331,7 @@ if v(xh55.xcmp.sa1)[last] < $&half
   let q_hold_errors = q_hold_errors+10
 end
 
-print tap_op_errors tap53_mv tap62_mv
-print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
-print undecided
-print decision_ns dac_delay_ns dac_wrong_mv comp_short_tau_ns comp_short_settle_ns strobe_delay_ns
-print gate_cm_v gate_cm055_v gate_cm065_v gate_cm_shift_mv power_uw q_hold_errors
+print dac_wrong_mv power_uw q_hold_errors
 .endc
 
 .end
