@@ -259,11 +259,6 @@ end
 let tap53_mv = 1000*d53[0]
 let tap62_mv = 1000*(v(t6)[0]-v(t2)[0])
 
-* An operating point that left the taps unsettled voids every threshold.
-if tap_op_errors > 0
-  let threshold_error_mv = threshold_error_mv+1000
-end
-
 meas tran tstb when v(stb1)=$&half rise=1
 meas tran tdec_h55 when v(xh55.xcmp.sa1)=$&third fall=1
 meas tran tdec_l55 when v(xl55.xcmp.sa0)=$&third fall=1
@@ -302,14 +297,17 @@ let gate_cm_shift_mv = 1000*max(abs(gate_cm055_v-vcmc55), abs(gate_cm065_v-vcmc5
 let wrong_early = max(wrong_h65, wrong_l65)
 set wrong_early = "$&wrong_early"
 
-print tap_op_errors tap53_mv tap62_mv
-print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
-print undecided
+print tap53_mv tap62_mv
 print decision_ns dac_delay_ns comp_short_tau_ns comp_short_settle_ns strobe_delay_ns
 print gate_cm_v gate_cm055_v gate_cm065_v gate_cm_shift_mv
 
 * whole cycle
 tran 10p 30n 0 50p
+let d53 = v(t5)-v(t3)
+meas tran drift find d53 at=1n
+if abs(drift-d53[0]) > 20u
+  let tap_op_errors = tap_op_errors+1
+end
 meas tran wrong_late_h65 max v(xh65.dn) from=4n to=28n
 meas tran wrong_late_l65 max v(xl65.up) from=4n to=28n
 meas tran ia avg i(vddap) from=0n to=30n
@@ -331,6 +329,14 @@ if v(xh55.xcmp.sa1)[last] < $&half
   let q_hold_errors = q_hold_errors+10
 end
 
+* An operating point that left the taps unsettled voids every threshold.
+if tap_op_errors > 0
+  let threshold_error_mv = threshold_error_mv+1000
+end
+
+print tap_op_errors
+print threshold_error_mv threshold_h055_mv threshold_l055_mv threshold_h065_mv threshold_l065_mv
+print undecided
 print dac_wrong_mv power_uw q_hold_errors
 .endc
 
