@@ -21,12 +21,14 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 * first amplify phase from output levels up to 0.3 V apart, and the
 * zero-residue sample carried the difference (1.95 mV on mismatch sample 3).
 .include $ROOT/benches/stage1_bench.inc
-* trtol 20 and the step limit as in the settling bench
+* reltol 1e-3, trtol 20 and the step limit as in the settling bench.
+* Against reltol 1e-4 every held residue moved by at most 12 uV, the
+* shift at the worst phase by 0.3 uV (tt), at half the Newton iterations.
 * 10 Gohm from every node to ground: without it the pseudo-transient start
 * failed with "timestep too small" at ss 85 C after the CMFB refresh gates
 * were widened and the ladder resized (settling bench, extracted stage 1),
 * and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V.
-.options klu trtol=20 rshunt=1e10
+.options klu reltol=1e-3 trtol=20 rshunt=1e10
 .param ripple=0.02 delay=0
 
 * ------------------------------------------------------------------------------
@@ -46,18 +48,22 @@ RVCM  vcm_src  vcm  25
 * ------------------------------------------------------------------------------
 * A PULSE source can lose the breakpoint at the end of an edge, and the
 * phase generator is then solved inside one long step.
+* At reltol 1e-3 the steps grew to 0.21 to 0.25 ns about 2.4 ns after the
+* edges at ff, inside the 2.5 ns that the clock guard holds to 0.2 ns. A
+* flat corner 2.4 ns after each edge is a breakpoint, which bounds the
+* steps that end the window.
 * sample   track (high)        amplify (low)
 *   0      0     to 205 ns     to 230 ns
 *   1      230   to 255 ns     to 280 ns
 *   2      280   to 305 ns     to 330 ns
 VCLK clk_src 0 PWL(
 + 0        {vddd}
-+ 205n     {vddd}  205.1n   0
-+ 230n     0       230.1n   {vddd}
-+ 255n     {vddd}  255.1n   0
-+ 280n     0       280.1n   {vddd}
-+ 305n     {vddd}  305.1n   0
-+ 330n     0       330.1n   {vddd})
++ 205n     {vddd}  205.1n   0        207.4n   0
++ 230n     0       230.1n   {vddd}   232.4n   {vddd}
++ 255n     {vddd}  255.1n   0        257.4n   0
++ 280n     0       280.1n   {vddd}   282.4n   {vddd}
++ 305n     {vddd}  305.1n   0        307.4n   0
++ 330n     0       330.1n   {vddd}   332.4n   {vddd})
 RCLK clk_src clk 50
 
 * ------------------------------------------------------------------------------
