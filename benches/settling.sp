@@ -23,13 +23,18 @@ ROAN stage-1 settling at 55% clk duty against long amplify phases
 * at vdda, and the first samples carried its recovery.
 .include $ROOT/benches/stage1_bench.inc
 
+* reltol 3e-4 takes 28% fewer Newton iterations than 1e-4 and moved the
+* error by 0.0022 LSB at ss, -20 C, where a residue read 22.5 ns into a
+* 60 ns phase is still moving. At 5e-4 it moved by 0.014 LSB and at 1e-3,
+* the converter's tolerance, by 0.055 LSB (settling bench, extracted
+* stage 1).
 * trtol 20 instead of 7 takes a quarter fewer Newton iterations and moved
 * the residues by at most 2 uV. At trtol 200 they moved by up to 0.47 mV.
 * 10 Gohm from every node to ground: without it the pseudo-transient start
 * failed with "timestep too small" at ss 85 C after the CMFB refresh gates
 * were widened and the ladder resized (settling bench, extracted stage 1),
 * and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V.
-.options klu trtol=20 rshunt=1e10
+.options klu reltol=3e-4 trtol=20 rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * supplies and references
@@ -47,19 +52,21 @@ RVCM  vcm_src  vcm  25
 * clock, every corner listed, 50 ohm source
 * ------------------------------------------------------------------------------
 * A PULSE source can lose the breakpoint at the end of an edge, and the
-* phase generator is then solved inside one long step.
+* phase generator is then solved inside one long step. The flat corner
+* 2.4 ns after each edge bounds the steps that end the 2.5 ns window of
+* the clock guard, as in the psrr bench.
 * sample   track (high)        amplify (low)
 *   0      0     to 200 ns     to 222.5 ns
 *   1      222.5 to 250 ns     to 310 ns
 *   2      310   to 337.5 ns   to 397.5 ns
 VCLK clk_src 0 PWL(
 + 0        {vddd}
-+ 200n     {vddd}  200.1n   0
-+ 222.5n   0       222.6n   {vddd}
-+ 250n     {vddd}  250.1n   0
-+ 310n     0       310.1n   {vddd}
-+ 337.5n   {vddd}  337.6n   0
-+ 397.5n   0       397.6n   {vddd})
++ 200n     {vddd}  200.1n   0        202.4n   0
++ 222.5n   0       222.6n   {vddd}   224.9n   {vddd}
++ 250n     {vddd}  250.1n   0        252.4n   0
++ 310n     0       310.1n   {vddd}   312.4n   {vddd}
++ 337.5n   {vddd}  337.6n   0        339.9n   0
++ 397.5n   0       397.6n   {vddd}   399.9n   {vddd})
 RCLK clk_src clk 50
 
 * ------------------------------------------------------------------------------
