@@ -21,9 +21,11 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 * first amplify phase from output levels up to 0.3 V apart, and the
 * zero-residue sample carried the difference (1.95 mV on mismatch sample 3).
 .include $ROOT/benches/stage1_bench.inc
-* reltol 1e-3, trtol 20 and the step limit as in the settling bench.
-* Against reltol 1e-4 every held residue moved by at most 12 uV, the
-* shift at the worst phase by 0.3 uV (tt), at half the Newton iterations.
+* reltol 1e-3 and trtol 20 take half the Newton iterations of reltol 1e-4.
+* Against 1e-4 the shift at the worst phase moved by 0.3 uV at tt and by
+* 1.4 uV on mismatch sample 2 at ss, but one run of that sample without
+* the clock corners below read a held residue 45 uV off, so reltol 3e-4
+* (1.2 uV) is the fallback. The step limit is the settling bench's.
 * 10 Gohm from every node to ground: without it the pseudo-transient start
 * failed with "timestep too small" at ss 85 C after the CMFB refresh gates
 * were widened and the ladder resized (settling bench, extracted stage 1),
