@@ -268,6 +268,11 @@ set noaskquit
 * fallback, so an operating point that cannot be found stops the run and
 * fails every row. Each AC run keeps its operating point as a plot (op1,
 * op2), so no separate op run is needed.
+* Each AC run searches the operating point again, and the search is almost
+* the whole run: about 2100 iterations at tt 85 C and 4600 at ss 85 C,
+* against 3.5 s for a sweep. Source stepping alone needs about 500 at tt and
+* reaches the same point within 2 uV, but it fails at ss 85 C (near 18% of
+* the supply) and at both ff points, so the order above stays.
 optran 1 1 1 0 2u 0
 option rshunt=1e10
 option keepopinfo
