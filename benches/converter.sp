@@ -46,7 +46,8 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
 + i(VDDA) i(VDDD) i(VVCM)
 
-* 4 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic.
+* 2 warm-up cycles, 64 samples, 6 cycles for the pipeline and the logic.
+* Two warm-up cycles gave the same 64 codes as four at tt and ss.
 * The whole converter runs at reltol 1e-3, trtol 20 and a 2 ns step limit,
 * not the sign-off's reltol 1e-4 and trtol 7, which take about three times
 * the Newton iterations. Over 300 ns at tt (extracted stage 1) the stage-1
@@ -61,23 +62,23 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 * Every node has 10 Gohm to ground (rshunt), which leaks 0.06 nA at 0.6 V,
 * 1.5 uV on a held stage-1 sample.
 .options reltol=1e-3 trtol=20 klu rshunt=1e10
-.tran 0.1n 3.7u 0 2n
+.tran 0.1n 3.6u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 
-* power over the 64 samples (clk falling edges 4 to 68)
-meas tran idda avg i(VDDA) from=230n to=3430n
-meas tran iddd avg i(VDDD) from=230n to=3430n
+* power over the 64 samples (clk falling edges 2 to 66)
+meas tran idda avg i(VDDA) from=130n to=3330n
+meas tran iddd avg i(VDDD) from=130n to=3330n
 let power_mw = -1e3 * (vdda_v * idda + vddd_v * iddd)
 echo "power_mw = $&power_mw"
 
 * vcm pin load (no OTA node may hang on it)
-meas tran ivcm_avg avg i(VVCM) from=230n to=3430n
-meas tran ivcm_max max i(VVCM) from=230n to=3430n
-meas tran ivcm_min min i(VVCM) from=230n to=3430n
+meas tran ivcm_avg avg i(VVCM) from=130n to=3330n
+meas tran ivcm_max max i(VVCM) from=130n to=3330n
+meas tran ivcm_min min i(VVCM) from=130n to=3330n
 let vcm_current_avg_ua = 1e6 * ivcm_avg
 let vcm_current_peak_ua = 1e6 * max(abs(ivcm_max), abs(ivcm_min))
 echo "vcm_current_avg_ua = $&vcm_current_avg_ua"
@@ -88,7 +89,7 @@ wrdata converter.dat v(clk) v(vsp) v(vsn)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 + v(raw9) v(raw10) v(raw11) v(raw12) v(raw13) v(raw14) v(raw15) v(raw16) v(raw17)
 wrdata residue.dat v(xadc.o1p) v(xadc.o1n) v(xadc.p2e)
-echo "warmup = 4" > converter.cfg
+echo "warmup = 2" > converter.cfg
 echo "samples = 64" >> converter.cfg
 .endc
 .end

@@ -439,3 +439,99 @@ and the fix that was taken.
        0.4 um, no threshold (start-up failed); both together, 0.589 ns and
        10.19 mV. None closes the row and each costs offset, so the design
        is unchanged.
+   * - The comparator bench's supply charge drifted with the time step
+       (4.56, 4.89 and 5.05 uW at 50, 10 and 100 ps steps at tt) and read
+       about 19% high.
+     - At the operating point each comparator's output NAND latch rests
+       at its metastable point (q and qb at 0.61 V, 26 uA) until rounding
+       tips it, about 1.2 ns into the run.
+     - An initial condition starts every latch at a low q, as after a
+       down decision; the charge then holds within 0.03% between 10 and
+       50 ps steps (comparator bench, schematic).
+   * - At reltol 1e-3 the psrr bench failed the clock guard at ff, with
+       steps of 0.21 to 0.25 ns from 2.37 to 2.5 ns after the edges.
+     - Once the phase generator has settled, the steps grow inside the
+       2.5 ns window that the guard holds to 0.2 ns.
+     - A flat clock corner 2.4 ns after each edge is a breakpoint that
+       restarts the step; the largest step in the window is then 0.160 ns
+       (psrr) and 0.175 ns (settling), extracted stage 1.
+   * - At reltol 1e-3 the settling bench read 0.089 LSB at ss, -20 C,
+       against 0.035 LSB at 1e-4.
+     - The residue read 22.5 ns into a 60 ns phase is still moving, and
+       the integration error reached 120 uV there.
+     - settling runs at reltol 3e-4 (0.0368 LSB at that point, extracted
+       stage 1); psrr keeps 1e-3, since its three runs cancel the error.
+
+1.4 CI time
+-----------
+
+`make check` took 264.5 CPU-minutes in the CI run of 8b5b901, against the
+150 that CI on a 2-core machine allows. Every bench spends about 90% of its
+time evaluating PSP transistors, and about 75% of the converter's and the
+stage-1 benches' time points fall in the 3 ns after each clk edge, where
+the phase generator, the bootstraps, the latches and the DAC switches move
+one after the other at steps of 10 to 40 ps. The converter takes about
+14000 time points, about 6 Newton iterations a point and 22 ms a load for its
+2400 transistors, which is about 37 CPU-minutes a corner and 111 of the
+150 for its three corners. The attempts below were run on 400 ns of the
+converter at tt (extracted stage 1) unless noted, against 10499 Newton
+iterations for the deck's settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Outcome
+   * - Converter at trtol 40
+     - 8551 iterations (19% fewer), residues within 3 uV of trtol 20 after
+       the first sample; the whole run at tt stopped at 0.831 us with
+       "timestep too small" on refp, as trtol 50 had. The same deck run
+       to 0.84 us only did not stop, so the stop is not reproduced by a
+       shorter run.
+     - Not adopted; trtol 20 stays.
+   * - Converter with the trapezoidal method
+     - 8504 iterations, 1045 accepted points against 1509, but stage-1
+       residues moved by up to 0.49 mV. The settling bench read 2.12 LSB.
+     - Not adopted.
+   * - Converter at reltol 2e-3 and trtol 40
+     - 9901 iterations; two stage-1 residues 0.69 and 0.72 V off.
+     - Not adopted.
+   * - Converter at reltol 2e-3
+     - 8376 iterations, residues within 4 uV after the first sample.
+     - Not adopted, since trtol 40 alone stopped the whole run.
+   * - itl4 25 (converter and settling)
+     - The same iterations and points: time points are rejected by the
+       truncation error, not by Newton failures.
+     - No effect.
+   * - Converter with abstol 1e-10 and vntol 1e-5
+     - 10265 iterations (2% fewer).
+     - Not adopted.
+   * - Converter with a 5 ns step limit, trtol 40
+     - 8295 iterations, residues moved by up to 0.05 mV; settling moved
+       from 0.0286 to 0.0516 LSB with the same limit.
+     - Not adopted.
+   * - Converter with 2 warm-up cycles instead of 4
+     - The same 64 codes at tt and ss (0.992 and 0.737 LSB, extracted
+       stage 1), 100 ns of the 3.7 us shorter; 41.9 and 43.6 CPU-minutes
+       for the whole runs on the loaded machine.
+     - Adopted.
+   * - ota_loop operating point by source stepping alone
+     - About 500 iterations against 2100 at tt 85 C, the same point within
+       2 uV, but it stalled at ss 85 C and failed at both ff points.
+     - Not adopted. Skipping Newton, lower or higher itl2, gminfactor 3,
+       gshunt in place of rshunt and a fixed gmin ladder did not help
+       either, and a nodeset close enough for Newton needed 560 or more
+       nodes at their exact levels.
+   * - comparator bench: inputs moved by alter, each search step ended at
+       the decision, Newton before gmin stepping, a 50 ps step for the
+       whole-cycle run
+     - 106 to 116 CPU-seconds a run against 167 to 216, every threshold
+       and decision time the same (one search step at ss)
+     - Adopted.
+   * - psrr at reltol 1e-3, settling at reltol 3e-4
+     - psrr 156 to 178 CPU-seconds a run against 304 to 354, settling
+       82 to 95 against 115; the largest moves are 0.0033 LSB (settling,
+       ss 85 C) and 0.0026 LSB (psrr, ss)
+     - Adopted.

@@ -47,8 +47,8 @@ class RampInputTest(unittest.TestCase):
         self.assertEqual(times, sorted(times))
         rises = [times[i] for i in range(1, len(clock) - 1) if clock[i][1] == "0" and clock[i + 1][1] == "{vddd}"]
         falls = [times[i] for i in range(1, len(clock) - 1) if clock[i][1] == "{vddd}" and clock[i + 1][1] == "0"]
-        self.assertEqual(len(rises), 74)
-        self.assertEqual(len(falls), 74)
+        self.assertEqual(len(rises), 72)
+        self.assertEqual(len(falls), 72)
         for index, (rise, fall) in enumerate(zip(rises, falls)):
             self.assertAlmostEqual(rise, 5e-9 + 50e-9 * index, delta=1e-15)
             self.assertAlmostEqual(fall - rise, 25e-9, delta=1e-15)

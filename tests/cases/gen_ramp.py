@@ -52,7 +52,7 @@ def pwl(name, node, points):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--warmup", type=int, default=4)
+    parser.add_argument("--warmup", type=int, default=2)
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--full-scale", type=float, default=1.0)
     parser.add_argument("--out", default="tests/cases/ramp64.inc")
