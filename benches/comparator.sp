@@ -132,14 +132,16 @@ Bdecided decided 0 V=min(min(abs(v(xh55.xcmp.sa0)-v(xh55.xcmp.sa1)), abs(v(xl55.
 
 .control
 
-* Newton and gmin stepping first, and a pseudo-transient of 1 us if they
-* fail: the configuration's 200 ns one leaves the taps up to 16 mV from
-* their DC levels. Every run checks that t5 - t3 holds within 20 uV over
-* the first nanosecond, before any switch moves, which bounds what is left
-* unsettled to about 1 mV. Newton alone fails here, and gmin stepping from
-* where it stops takes 226 iterations in all at tt, against 326 alone.
-* Source stepping takes 145, but leaves t5 - t3 70 uV from there.
-optran 0 1 1 10n 1u 100n
+* gmin stepping, then source stepping, and no pseudo-transient fallback
+* (a step of 0): a transient start would leave the taps up to 16 mV from
+* their DC levels, so a point that is not found stops the run. Every run
+* also checks that t5 - t3 holds within 20 uV over the first nanosecond,
+* before any switch moves, which bounds what is left unsettled to about
+* 1 mV. Newton alone fails here, and gmin stepping from where it stops
+* takes 226 iterations in all at tt, against 326 alone; it found every
+* point of the CI run of 59fa5f8 (72 searches over the corners and
+* samples). Source stepping takes 145, but leaves t5 - t3 70 uV from there.
+optran 0 1 1 0 1u 0
 let tap_op_errors = 0
 
 * input common modes as netlisted

@@ -60,7 +60,9 @@ XADC vinp vinn refp refn vcm clk vdda vddd 0
 * carried down to steps of 2.5e-21 s. At 0.556 us stb2 was rising and stb1
 * falling.
 * Every node has 10 Gohm to ground (rshunt), which leaks 0.06 nA at 0.6 V,
-* 1.5 uV on a held stage-1 sample.
+* 1.5 uV on a held stage-1 sample. With it, gmin stepping finds the DC
+* operating point (about 30 s at tt), and the run starts from it rather
+* than from a pseudo-transient.
 .options reltol=1e-3 trtol=20 klu rshunt=1e10
 .tran 0.1n 3.6u 0 2n
 

@@ -29,7 +29,9 @@ ROAN stage-1 held residue against a 20 mV, 3 MHz sine on vdda
 * 10 Gohm from every node to ground: without it the pseudo-transient start
 * failed with "timestep too small" at ss 85 C after the CMFB refresh gates
 * were widened and the ladder resized (settling bench, extracted stage 1),
-* and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V.
+* and with it the run gave 0.041 LSB. It leaks 0.06 nA at 0.6 V. With it,
+* gmin stepping finds the DC operating point, and the run starts from it
+* rather than from a pseudo-transient.
 .options klu reltol=1e-3 trtol=20 rshunt=1e10
 .param ripple=0.02 delay=0
 

@@ -85,8 +85,8 @@ XG3     t6 t2 q1 s1 tapgroup n=2
 * ------------------------------------------------------------------------------
 * DC equivalent of the comparator bench
 * ------------------------------------------------------------------------------
-* read at the end of the run, as the pseudo-transient start leaves its taps
-* unsettled
+* read at the end of the run, once the taps have settled (their time
+* constant is about 400 ns)
 Rrefpd  refpx  refpd 25
 Rrefnd  refnx  refnd 25
 XLADD   refpd  refnd d2 d3 d4 d5 d6 0 ladder

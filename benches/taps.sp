@@ -152,9 +152,8 @@ XFMI fin fin t4 t4 p1 p1b p1e p1eb sh1 sh1b stb1 stb1 fu2 fu2b fd2 fd2b fq2 fq2b
 XFLO fin fin t2 t6 p1 p1b p1e p1eb sh1 sh1b stb1 stb1 fu3 fu3b fd3 fd3b fq3 fq3b vcmc vdda vddd 0 comparator
 
 .control
-* A 200 ns pseudo-transient is enough for an operating point that the taps
-* then leave within a few cycles.
-optran 0 0 0 1n 200n 100n
+* The operating point is the configuration's DC search, with no transient
+* fallback; the taps then move to their loaded levels within a few cycles.
 tran 0.1n 1600n
 
 * ------------------------------------------------------------------------------
@@ -197,7 +196,7 @@ foreach c h55a h55b l55a l55b h65a h65b l65a l65b h55c h55d l55c l55d h65c h65d 
   if n ge 8
     let t0 = 45n
   end
-  let qv = v(x{$c}.xcmp.q)
+  let qv = v(x{$c}.q)
   let sv = v(x{$c}.xcmp.sa0) - v(x{$c}.xcmp.sa1)
   let low = base - 0.002
   let high = base + 0.106

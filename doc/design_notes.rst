@@ -170,6 +170,35 @@ and the fix that was taken.
        the runs.
      - Closed with the psrr row of section 1.3 (0.999 LSB on the extracted
        stage 1), which has the same cause.
+   * - Seven benches (converter, settling, psrr, startup, switches, stress
+       and phasegen) found their operating point by ngspice's
+       pseudo-transient alone, which the sign-off notes as a transient
+       fallback that may leave a node floating or unsettled (CI run of
+       59fa5f8). No figure may rest on such a start.
+     - The configuration's ``optran 0 0 0 1n 200n 100n`` skipped Newton
+       iteration, gmin and source stepping. It was set for the first cut,
+       whose converter defeated every DC method; the 10 Gohm shunt that
+       the converter, settling and psrr decks gained later gives every node
+       a DC path.
+     - The configuration's search is Newton iteration, then gmin and
+       source stepping, with the transient fallback off (``optran 1 1 1 0
+       2u 0``), so a point that is not found stops the run. The comparator
+       bench's own search lost its fallback too; gmin stepping had found
+       all 72 of its points in that CI run. gmin stepping finds the
+       converter's point in about 30 s at tt, and phasegen, stress and
+       switches need source stepping. With the change, the converter gave
+       the same 64 codes at tt, ss and ff (0.9921, 0.7371 and 1.245 LSB,
+       extracted stage 1), and at tt settling moved by 0.0006 LSB or less,
+       psrr by 0.006 LSB or less, the phase edges by 0.7 ps or less and the
+       bias start-up from 0.123 to 0.135 us at -20 C (`signoff sim` of each
+       bench, extracted stage 1 where drawn). The dip bench, run by hand,
+       found no DC point until it got the same shunt.
+   * - The taps bench, run by hand, voided every run: each read of a
+       comparator's decision failed with "no such vector".
+     - It read ``v(x...xcmp.q)``, but q is a port of the comparator, so
+       the node carries the name of the net that the tester cell ties to
+       it.
+     - It reads ``v(x....q)``. No figure in these notes came from it.
 
 1.2 Drawn stage 1
 -----------------
@@ -363,10 +392,11 @@ and the fix that was taken.
        before the OTA answers.
      - Bounded, not changed. The dip bench (stages 2 to 4 from the phase
        generator, crossings configuration, schematic) at ff, 85 C, where the
-       junctions leak most, gives a lowest summing-node level of -76 mV in
-       stages 3 and 4 and +44 mV in stage 2 (dip bench, ff, schematic). At
-       76 mV of forward bias a junction carries about 11 times its
-       saturation current, and the ramp converts within 0.59 LSB at ff on
+       junctions leak most, gives a lowest summing-node level of -74 mV in
+       stages 3 and 4 and +59 mV in stage 2 (dip bench, ff, schematic, run
+       from its DC operating point; -76 and +44 mV in the earlier run,
+       which started from a pseudo-transient). At 76 mV of forward bias a junction carries
+       about 11 times its saturation current, and the ramp converts within 0.59 LSB at ff on
        the schematic.
    * - The converter at ff, 85 C, with the extracted stage 1, stopped at
        2.98 us of its 3.7 us with "timestep too small" on node refp (CI run
