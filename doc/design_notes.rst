@@ -185,14 +185,21 @@ and the fix that was taken.
        2u 0``), so a point that is not found stops the run. The comparator
        bench's own search lost its fallback too; gmin stepping had found
        all 72 of its points in that CI run. gmin stepping finds the
-       converter's point in about 30 s at tt, and phasegen, stress and
-       switches need source stepping. With the change, the converter gave
-       the same 64 codes at tt, ss and ff (0.9921, 0.7371 and 1.245 LSB,
-       extracted stage 1), and at tt settling moved by 0.0006 LSB or less,
-       psrr by 0.006 LSB or less, the phase edges by 0.7 ps or less and the
-       bias start-up from 0.123 to 0.135 us at -20 C (`signoff sim` of each
-       bench, extracted stage 1 where drawn). The dip bench, run by hand,
-       found no DC point until it got the same shunt.
+       converter's point in about 30 s at tt. phasegen, stress and
+       switches found theirs by source stepping at tt and ff but by no
+       method at ss, 1.14 V, -20 C (crossings record of 062d4b5), so they
+       got the same shunt, with which the DC search finds their points at
+       tt, ss and ff (gmin stepping, or source stepping for stress and
+       switches at tt). With the change, the converter gave the same 64
+       codes at tt, ss and ff (0.9921, 0.7371 and 1.245 LSB, extracted
+       stage 1). Against the CI run of 59fa5f8, settling moved by 0.016 LSB
+       or less (0.044 to 0.028 LSB at ss, 85 C), psrr by 0.006 LSB or less,
+       the phase edges by 3.5 ps or less, the switch time constants by
+       0.03 ps or less and the bias start-up by 0.017 us or less (0.087 to
+       0.104 us at ff, -20 C), all far inside their limits (`signoff sim`
+       of each bench at tt, ss and ff, extracted stage 1 where drawn). The
+       comparator bench gave the same figures at tt. The dip bench, run by
+       hand, found no DC point until it got the same shunt.
    * - The taps bench, run by hand, voided every run: each read of a
        comparator's decision failed with "no such vector".
      - It read ``v(x...xcmp.q)``, but q is a port of the comparator, so
