@@ -138,7 +138,9 @@ and the fix that was taken.
        three samples with the sine, the cosine and no ripple. Both load
        stage 1 with stage 2's sampling network and comparators only. The
        converter deck uses KLU. The converter still takes about 36
-       CPU-minutes a corner, which stays open.
+       CPU-minutes a corner; section 1.4 follows the rest. (The
+       pseudo-transient start has since given way to a DC operating point,
+       section 1.1.)
    * - The first short psrr bench gave 0.042 LSB at ss, against 0.0012 LSB
        from the long bench of the first cut, with 74 uV of the shift at the
        first sample (residue 0).
@@ -205,7 +207,12 @@ and the fix that was taken.
      - It read ``v(x...xcmp.q)``, but q is a port of the comparator, so
        the node carries the name of the net that the tester cell ties to
        it.
-     - It reads ``v(x....q)``. No figure in these notes came from it.
+     - It reads ``v(x....q)``. No figure in these notes came from it
+       before. It then gives 4 mV of threshold error (one step of its
+       search) over the 16 stage comparators with none undecided, t5 - t3
+       at 120.3 mV on average (111.0 mV at its lowest) and t6 - t2 at
+       251.3 mV (taps bench, ff, schematic, 17 CPU-minutes), against 3.8 mV
+       from the comparator bench at ff.
 
 1.2 Drawn stage 1
 -----------------
@@ -572,3 +579,14 @@ iterations for the deck's settings.
        82 to 95 against 115; the largest moves are 0.0033 LSB (settling,
        ss 85 C) and 0.0026 LSB (psrr, ss)
      - Adopted.
+
+With the comparator, psrr, settling and warm-up changes adopted, the first
+CI run of 59fa5f8 on another 8-core machine took 107.2 CPU-minutes (1463 s
+of wall time), and the CI run of 9ec39e4, with DC operating points, 119.9
+CPU-minutes (1806 s) while two runs of other work shared the machine for
+its first quarter hour, both within the 150. The converter took 19.0 to
+21.8 minutes a corner in the first of those runs. The machine accounts for
+much of the cut: the same comparator, settling and psrr decks took about
+half the CPU time that they took on the machine of the earlier runs, so the
+margin to CI's stop on a 2-core machine of that older kind would be small
+(README, section 1.1).

@@ -29,7 +29,7 @@ areas and estimated wire loads.
 
 The table below gives every row of the sign-off configuration with its worst
 figure over the runs of its bench, from `signoff run signoff/roan.toml` in the
-CI run (`make check` on a clean clone, 8 cores) of revision 8b5b901, at the corner,
+CI run (`make check` on a clean clone, 8 cores) of revision 9ec39e4, at the corner,
 temperature or mismatch sample named under Where. The Netlist column says what
 was simulated: layout means that the stage-1 MDAC in that bench is the
 capacitance-only extraction of the drawn mdac1 (settling, psrr and converter),
@@ -46,15 +46,15 @@ signoff/pending with their reasons.
 |---|---|---|---|---|---|---|---|
 | function_typical | converter | at most 1.5 | 0.9921 | LSB | tt | layout (mdac1) | met |
 | ramp | converter | at most 1.5 | 1.245 | LSB | ff | layout (mdac1) | met |
-| power | converter | at most 14 | 4.98865 | mW | tt | layout (mdac1) | met |
+| power | converter | at most 14 | 4.98853 | mW | tt | layout (mdac1) | met |
 | agreement | converter | at most 2 |  | LSB |  |  | not measured (pending) |
-| settling | settling | at most 0.25 | 0.04096 | LSB | ss temp=85 | layout (mdac1) | met |
+| settling | settling | at most 0.25 | 0.0329728 | LSB | tt temp=-20 | layout (mdac1) | met |
 | ota_gain | ota_loop | at least 72 | 72.9422 | dB | ff temp=85 | layout (mdac1_core) | met |
 | ota_phase_margin | ota_loop | at least 60 | 76.351 | deg | ff temp=85 | layout (mdac1_core) | met |
-| psrr | psrr | at most 0.5 | 0.0427399 | LSB | ff | layout (mdac1) | met |
+| psrr | psrr | at most 0.5 | 0.0424894 | LSB | ff | layout (mdac1) | met |
 | ota2_phase_margin | ota_loop | at least 60 | 76.1243 | deg | ff temp=85 | layout (mdac1_core) | met |
 | cm_phase_margin | ota_loop | at least 45 | 71.5862 | deg | ff temp=85 | layout (mdac1_core) | met |
-| bias_startup | startup | at most 10 | 0.178665 | us | ss temp=85 | schematic | met |
+| bias_startup | startup | at most 10 | 0.180955 | us | ss temp=-20 | schematic | met |
 | sndr | model | at least 55 |  | dB |  |  | not measured (pending) |
 | sndr_stretch | model | at least 58 |  | dB |  |  | (stretch) not measured |
 | rate_40msps | converter40 | at most 1.5 |  | LSB |  |  | (stretch) not measured |
@@ -70,60 +70,73 @@ signoff/pending with their reasons.
 | ota_gain_margin | ota_loop | at least 6 | 7.29948 | dB | ff temp=-20 | layout (mdac1_core) | met |
 | ota1_cm_level | ota_loop | at least -10, at most 10 | 4.46467 | mV | ss temp=85 | layout (mdac1_core) | met |
 | ota2_cm_level | ota_loop | at least -10, at most 10 | 3.09951 | mV | ff temp=85 | layout (mdac1_core) | met |
-| settling_mismatch | settling | at most 0.25 | 0.03456 | LSB | tt sample 2 | layout (mdac1) | met |
-| psrr_mismatch | psrr | at most 0.5 | 0.0379911 | LSB | tt sample 1 | layout (mdac1) | met |
+| settling_mismatch | settling | at most 0.25 | 0.0352256 | LSB | tt sample 2 | layout (mdac1) | met |
+| psrr_mismatch | psrr | at most 0.5 | 0.0443939 | LSB | tt sample 1 | layout (mdac1) | met |
 | comparator_threshold | comparator | at most 50 | 7.6875 | mV | ss | schematic | met |
 | comparator_threshold_mismatch | comparator | at most 50 | 40.0625 | mV | tt sample 2 | schematic | met |
 | comparator_undecided | comparator | at most 0 | 0 |  | tt | schematic | met |
-| comparator_decision | comparator | at most 0.5 | 0.673002 | ns | ss | schematic | missed (pending) |
-| comparator_dac_wrong | comparator | at most 100 | 4.58698 | mV | tt | schematic | met |
+| comparator_decision | comparator | at most 0.5 | 0.672898 | ns | ss | schematic | missed (pending) |
+| comparator_dac_wrong | comparator | at most 100 | 4.58039 | mV | tt | schematic | met |
 | comparator_q_hold | comparator | at most 0 | 0 |  | tt | schematic | met |
-| switch_boot_resistance | switches | at most 200 | 72.03205 | ohm | ss | schematic | met |
-| switch_sum_tau | switches | at most 0.3 | 0.2218079 | ns | ss | schematic | met |
-| switch_dac_tau | switches | at most 0.3 | 0.1705228 | ns | ss | schematic | met |
-| switch_cmfb_tau | switches | at most 0.3 | 0.202035 | ns | ss | schematic | met |
-| switch_comparator_tau | switches | at most 0.3 | 0.2369713 | ns | ss | schematic | met |
-| bootstrap_stress | stress | at most 1.32 | 1.308699 | V | ff | schematic | met |
+| switch_boot_resistance | switches | at most 200 | 72.03506 | ohm | ss | schematic | met |
+| switch_sum_tau | switches | at most 0.3 | 0.2218077 | ns | ss | schematic | met |
+| switch_dac_tau | switches | at most 0.3 | 0.1705223 | ns | ss | schematic | met |
+| switch_cmfb_tau | switches | at most 0.3 | 0.2020323 | ns | ss | schematic | met |
+| switch_comparator_tau | switches | at most 0.3 | 0.2369489 | ns | ss | schematic | met |
+| bootstrap_stress | stress | at most 1.32 | 1.308841 | V | ff | schematic | met |
 | phase_gap_min | phasegen | at least 0.5 | 0.67565 | ns | ff | schematic | met |
-| phase_gap_max | phasegen | at most 1.5 | 1.119191 | ns | ss | schematic | met |
-| phase_early_min | phasegen | at least 0.3 | 0.361402 | ns | ff | schematic | met |
-| phase_early_max | phasegen | at most 0.6 | 0.48304 | ns | ss | schematic | met |
+| phase_gap_max | phasegen | at most 1.5 | 1.119705 | ns | ss | schematic | met |
+| phase_early_min | phasegen | at least 0.3 | 0.361376 | ns | ff | schematic | met |
+| phase_early_max | phasegen | at most 0.6 | 0.48285 | ns | ss | schematic | met |
 
 ### 1.1 CPU time
 
 CI must finish within 120 minutes of wall time on a machine that may have
 only 2 cores, so `make check` must stay within 150 CPU-minutes for the rows
-that exist now. It does not yet (signoff/pending, ci_cpu). .ci/run prints
-the whole run's wall and CPU time (user plus system time of every process,
-from /usr/bin/time) at its end: 3546 s and 264.5 CPU-minutes in the CI run
-of 8b5b901 on an 8-core machine (`nproc` 8). The table below gives each
-bench's runs and their summed run time in that run, from the start and end
-of each run's files. ngspice runs on one thread, but for most of that run
-the machine also carried three converter runs and the crossings run of
-other work, so these wall minutes overstate the CPU time, whose sum is the
-264.5 CPU-minutes above.
+that exist now, and within 200 once the model, the logic flow and the
+40 MS/s run are in. .ci/run prints the whole run's wall and CPU time (user
+plus system time of every process, from /usr/bin/time) at its end: 1806 s
+and 119.9 CPU-minutes in the CI run of 9ec39e4 on an 8-core machine (`nproc`
+8), within the 150. For its first 14 to 17 minutes the machine also
+carried two single-thread runs of other work (the crossings and the taps
+bench).
 
-| Bench | Runs | Minutes a run | Minutes in all |
-|---|---|---|---|
-| converter | 3 | tt 50.5, ss 53.1, ff 47.6 | 151.2 |
-| psrr | 6 | 7.5 to 10.2 | 53.3 |
-| ota_loop | 6 | 4.2 to 11.3 | 44.2 |
-| settling | 9 | 2.9 to 4.2 | 32.2 |
-| comparator | 6 (3 corners, 3 mismatch samples) | 3.4 to 4.8 | 25.2 |
-| ota_loop for the planted fault | 6 | 2.5 to 4.3 | 21.0 |
-| phasegen | 3 | 1.0 to 1.2 | 3.2 |
-| stress | 3 | 0.9 to 1.3 | 3.4 |
-| switches | 3 | 1.1 to 1.2 | 3.4 |
-| startup | 6 | 0.2 to 0.3 | 1.4 |
-| mdac1.toml (DRC, LVS, extraction, mdac1_idle at 3 corners, layout fault) | 3 | 0.2 to 0.3 | 0.7, and under a minute for DRC, LVS and extraction |
+The table below gives each bench's runs in that CI run, with the minutes
+from the first to the last file of each run's folder (a run's folder is
+written when the run starts). ngspice runs on one thread, but the benches
+sum to about 138 minutes against the 119.9 CPU-minutes of the whole run:
+for its first 10 minutes the run kept eight ngspice runs going on the eight
+cores beside the two runs of other work, so runs shared cores and their
+minutes overstate their CPU time. A row's cost is its bench's, shared with
+the other rows of that bench.
 
-The converter on the extracted stage 1 dominates. It runs at reltol 1e-3
-and trtol 20 with KLU; trtol 50 took 27% fewer Newton iterations but
-stopped with "timestep too small" at tt and ss (doc/design_notes.rst,
-section 1.3). About 70% of its time points fall in the 3 ns after each clk
-edge, where the phase generator, the bootstraps and 19 comparator latches
-switch one after the other. The extraction holds 387 devices for the 122 of
-the schematic stage 1, since every finger is extracted as its own device.
+| Bench | Rows | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|---|
+| converter | function_typical, ramp, power | 3 | tt 25.2, ss 26.8, ff 23.5 | 75.5 |
+| ota_loop | the eleven ota and cm rows | 6 (3 corners, 2 temperatures) | 1.5 to 4.6 | 17.3 |
+| ota_loop for the planted fault | ota2_phase_margin | 6 | 1.4 to 2.6 | 12.0 |
+| psrr | psrr, psrr_mismatch | 6 (3 corners, 3 mismatch samples) | 1.7 to 2.2 | 11.1 |
+| settling | settling, settling_mismatch | 9 (3 corners, 2 temperatures, 3 mismatch samples) | 0.8 to 1.0 | 8.1 |
+| comparator | the six comparator rows | 6 (3 corners, 3 mismatch samples) | 1.1 to 1.3 | 7.3 |
+| phasegen | the four phase rows | 3 | 0.7 to 0.9 | 2.4 |
+| stress | bootstrap_stress | 3 | 0.6 | 1.9 |
+| switches | the five switch rows | 3 | 0.3 to 1.0 | 1.9 |
+| startup | bias_startup | 6 | 0.1 | 0.4 |
+| mdac1.toml | DRC, LVS, extraction, mdac1_idle_cm, the layout fault | 3 for mdac1_idle | under 0.1 | 0.5 (DRC 9 s, LVS 3 s, extraction 3 s, mdac1_idle 8 s, fault 5 s) |
+
+The converter on the extracted stage 1 takes most of it (75.5 of the 138
+minutes above).
+It runs at reltol 1e-3 and trtol 20 with KLU and two warm-up cycles; about
+three quarters of its time points fall in the 3 ns after each clk edge,
+where the phase generator, the bootstraps and 19 comparator latches switch
+one after the other, and the extraction holds 387 devices for the 122 of the
+schematic stage 1. The attempts that cut CI from the 264.5 CPU-minutes of
+the CI run of 8b5b901 are in doc/design_notes.rst (section 1.4). That run
+was on a slower machine: the same comparator, settling and psrr decks took
+about twice the CPU time there as here (the first CI run of this machine,
+of 59fa5f8, took 107.2 CPU-minutes), so a 2-core machine of that kind would
+need about 210 to 240 CPU-minutes, 105 to 120 minutes of wall time, for the
+present checks, at CI's stop of 120.
 
 ## 2 Use
 
@@ -147,6 +160,14 @@ converter, settling and psrr runs pass a clock guard (post/clock_guard.py),
 which refuses a run with a time step over 0.2 ns within 2.5 ns after any
 clk edge, or with a comparator strobe (stb1, stb2) that does not rise after
 its short (sh1, sh2) once in every other half period.
+
+Every bench starts from a DC operating point: Newton iteration, then gmin
+and source stepping, with ngspice's pseudo-transient fallback off, so a
+point that is not found stops the run and voids its figures rather than
+leaving a node floating or unsettled. The converter, settling, psrr,
+phasegen, stress and switches decks have 10 Gohm from every node to ground
+(0.06 nA at 0.6 V), which gives nodes with almost no DC path of their own,
+such as the boost-capacitor plates, the path that the search needs.
 
 The tests (the project's own tests, then `signoff run` on each configuration
 in signoff/, then the pending list):
