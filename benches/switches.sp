@@ -5,9 +5,9 @@
 .option num_threads=1
 * 10 Gohm from every node to ground, as in the converter deck: without it
 * no DC search (Newton, gmin or source stepping) found the operating point
-* at ss, 1.14 V, -20 C (crossings record of 062d4b5), and the configuration
-* allows no transient fallback. With it, gmin stepping finds the point. It
-* leaks 0.06 nA at 0.6 V.
+* at ss, 1.14 V, -20 C (crossings run of 062d4b5), and the configuration
+* allows no transient fallback. With it, the DC search finds the point at
+* tt, ss and ff. It leaks 0.06 nA at 0.6 V.
 .options rshunt=1e10
 .csparam half = {vddd/2}
 

@@ -189,7 +189,7 @@ and the fix that was taken.
        all 72 of its points in that CI run. gmin stepping finds the
        converter's point in about 30 s at tt. phasegen, stress and
        switches found theirs by source stepping at tt and ff but by no
-       method at ss, 1.14 V, -20 C (crossings record of 062d4b5), so they
+       method at ss, 1.14 V, -20 C (crossings run of 062d4b5), so they
        got the same shunt, with which the DC search finds their points at
        tt, ss and ff (gmin stepping, or source stepping for stress and
        switches at tt). With the change, the converter gave the same 64
