@@ -582,11 +582,11 @@ iterations for the deck's settings.
 
 With the comparator, psrr, settling and warm-up changes adopted, the first
 CI run of 59fa5f8 on another 8-core machine took 107.2 CPU-minutes (1463 s
-of wall time), and the CI run of 9ec39e4, with DC operating points, 119.9
-CPU-minutes (1806 s) while two runs of other work shared the machine for
-its first quarter hour, both within the 150. The converter took 19.0 to
-21.8 minutes a corner in the first of those runs. The machine accounts for
-much of the cut: the same comparator, settling and psrr decks took about
-half the CPU time that they took on the machine of the earlier runs, so the
-margin to CI's stop on a 2-core machine of that older kind would be small
-(README, section 1.1).
+of wall time), with the converter at 19.0 to 21.8 minutes a corner. After
+the change to DC operating points, the CI run of 3d3dd9b took 124.5
+CPU-minutes (1718 s), with the converter at 22.3 to 25.4 minutes a corner,
+both within the 150. The machine accounts for much of the cut: the same
+comparator, settling and psrr decks took about half the CPU time that they
+took on the machine of the earlier runs, so a 2-core machine of that older
+kind would need about 250 CPU-minutes, over CI's stop (README, section
+1.1).

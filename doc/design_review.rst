@@ -232,6 +232,6 @@ written.
        corner, settling and psrr shortened, the model fault aimed at a row at
        tt alone and the 40 MS/s run in CI only if the total allows.
      - CPU of make check recorded with the core count in the README at each
-       landing. The CI run of 9ec39e4 took 119.9 CPU-minutes on 8 cores,
-       within the 150 for what exists now, with the converter at 23.5 to
-       26.8 minutes a corner; the model half is not built yet.
+       landing. The CI run of 3d3dd9b took 124.5 CPU-minutes on 8 cores,
+       within the 150 for what exists now, with the converter at 22.3 to
+       25.4 minutes a corner; the model half is not built yet.

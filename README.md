@@ -29,7 +29,7 @@ areas and estimated wire loads.
 
 The table below gives every row of the sign-off configuration with its worst
 figure over the runs of its bench, from `signoff run signoff/roan.toml` in the
-CI run (`make check` on a clean clone, 8 cores) of revision 9ec39e4, at the corner,
+CI run (`make check` on a clean clone, 8 cores) of revision 3d3dd9b, at the corner,
 temperature or mismatch sample named under Where. The Netlist column says what
 was simulated: layout means that the stage-1 MDAC in that bench is the
 capacitance-only extraction of the drawn mdac1 (settling, psrr and converter),
@@ -95,48 +95,44 @@ CI must finish within 120 minutes of wall time on a machine that may have
 only 2 cores, so `make check` must stay within 150 CPU-minutes for the rows
 that exist now, and within 200 once the model, the logic flow and the
 40 MS/s run are in. .ci/run prints the whole run's wall and CPU time (user
-plus system time of every process, from /usr/bin/time) at its end: 1806 s
-and 119.9 CPU-minutes in the CI run of 9ec39e4 on an 8-core machine (`nproc`
-8), within the 150. For its first 14 to 17 minutes the machine also
-carried two single-thread runs of other work (the crossings and the taps
-bench).
+plus system time of every process, from /usr/bin/time) at its end: 1718 s
+and 124.5 CPU-minutes in the CI run of 3d3dd9b on an 8-core machine (`nproc`
+8), within the 150, with nothing else running on the machine.
 
 The table below gives each bench's runs in that CI run, with the minutes
 from the first to the last file of each run's folder (a run's folder is
-written when the run starts). ngspice runs on one thread, but the benches
-sum to about 138 minutes against the 119.9 CPU-minutes of the whole run:
-for its first 10 minutes the run kept eight ngspice runs going on the eight
-cores beside the two runs of other work, so runs shared cores and their
-minutes overstate their CPU time. A row's cost is its bench's, shared with
-the other rows of that bench.
+written when the run starts). ngspice runs on one thread, and the benches
+sum to about 123 minutes against the 124.5 CPU-minutes of the whole run. A
+row's cost is its bench's, shared with the other rows of that bench.
 
 | Bench | Rows | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| converter | function_typical, ramp, power | 3 | tt 25.2, ss 26.8, ff 23.5 | 75.5 |
-| ota_loop | the eleven ota and cm rows | 6 (3 corners, 2 temperatures) | 1.5 to 4.6 | 17.3 |
-| ota_loop for the planted fault | ota2_phase_margin | 6 | 1.4 to 2.6 | 12.0 |
-| psrr | psrr, psrr_mismatch | 6 (3 corners, 3 mismatch samples) | 1.7 to 2.2 | 11.1 |
-| settling | settling, settling_mismatch | 9 (3 corners, 2 temperatures, 3 mismatch samples) | 0.8 to 1.0 | 8.1 |
-| comparator | the six comparator rows | 6 (3 corners, 3 mismatch samples) | 1.1 to 1.3 | 7.3 |
-| phasegen | the four phase rows | 3 | 0.7 to 0.9 | 2.4 |
-| stress | bootstrap_stress | 3 | 0.6 | 1.9 |
-| switches | the five switch rows | 3 | 0.3 to 1.0 | 1.9 |
-| startup | bias_startup | 6 | 0.1 | 0.4 |
-| mdac1.toml | DRC, LVS, extraction, mdac1_idle_cm, the layout fault | 3 for mdac1_idle | under 0.1 | 0.5 (DRC 9 s, LVS 3 s, extraction 3 s, mdac1_idle 8 s, fault 5 s) |
+| converter | function_typical, ramp, power | 3 | tt 23.4, ss 25.4, ff 22.3 | 71.1 |
+| ota_loop | the eleven ota and cm rows | 6 (3 corners, 2 temperatures) | 1.4 to 4.0 | 14.6 |
+| ota_loop for the planted fault | ota2_phase_margin | 6 | 1.3 to 2.5 | 11.8 |
+| psrr | psrr, psrr_mismatch | 6 (3 corners, 3 mismatch samples) | 1.4 to 1.8 | 9.1 |
+| settling | settling, settling_mismatch | 9 (3 corners, 2 temperatures, 3 mismatch samples) | 0.7 to 0.9 | 6.8 |
+| comparator | the six comparator rows | 6 (3 corners, 3 mismatch samples) | 0.7 to 0.8 | 4.6 |
+| phasegen | the four phase rows | 3 | 0.6 to 0.8 | 2.0 |
+| stress | bootstrap_stress | 3 | 0.4 | 1.2 |
+| switches | the five switch rows | 3 | 0.2 to 0.5 | 1.1 |
+| startup | bias_startup | 6 | under 0.1 | 0.3 |
+| mdac1.toml | DRC, LVS, extraction, mdac1_idle_cm, the layout fault | 3 for mdac1_idle | under 0.1 | 0.5 (DRC 13 s, LVS 4 s, extraction 4 s, mdac1_idle 8 s, fault 4 s) |
 
-The converter on the extracted stage 1 takes most of it (75.5 of the 138
-minutes above).
-It runs at reltol 1e-3 and trtol 20 with KLU and two warm-up cycles; about
-three quarters of its time points fall in the 3 ns after each clk edge,
-where the phase generator, the bootstraps and 19 comparator latches switch
-one after the other, and the extraction holds 387 devices for the 122 of the
-schematic stage 1. The attempts that cut CI from the 264.5 CPU-minutes of
-the CI run of 8b5b901 are in doc/design_notes.rst (section 1.4). That run
-was on a slower machine: the same comparator, settling and psrr decks took
-about twice the CPU time there as here (the first CI run of this machine,
-of 59fa5f8, took 107.2 CPU-minutes), so a 2-core machine of that kind would
-need about 210 to 240 CPU-minutes, 105 to 120 minutes of wall time, for the
-present checks, at CI's stop of 120.
+The converter on the extracted stage 1 takes most of it (71.1 of the 123
+minutes above). It runs at reltol 1e-3 and trtol 20 with KLU and two
+warm-up cycles; about three quarters of its time points fall in the 3 ns
+after each clk edge, where the phase generator, the bootstraps and 19
+comparator latches switch one after the other, and the extraction holds 387
+devices for the 122 of the schematic stage 1. The attempts that cut CI from
+the 264.5 CPU-minutes of the CI run of 8b5b901 are in doc/design_notes.rst
+(section 1.4). That run was on a slower machine: the same comparator,
+settling and psrr decks took about twice the CPU time there as here (the
+first CI run on this machine, of 59fa5f8, took 107.2 CPU-minutes; since
+the change to DC operating points in 9ec39e4 each converter run has taken
+about 3 minutes more). A 2-core machine of that slower kind would need about 250
+CPU-minutes, about 125 minutes of wall time, which is over CI's stop of
+120.
 
 ## 2 Use
 
