@@ -121,18 +121,18 @@ row's cost is its bench's, shared with the other rows of that bench.
 
 The converter on the extracted stage 1 takes most of it (71.1 of the 123
 minutes above). It runs at reltol 1e-3 and trtol 20 with KLU and two
-warm-up cycles; about three quarters of its time points fall in the 3 ns
+warm-up cycles. About three quarters of its time points fall in the 3 ns
 after each clk edge, where the phase generator, the bootstraps and 19
 comparator latches switch one after the other, and the extraction holds 387
 devices for the 122 of the schematic stage 1. The attempts that cut CI from
 the 264.5 CPU-minutes of the CI run of 8b5b901 are in doc/design_notes.rst
-(section 1.4). That run was on a slower machine: the same comparator,
-settling and psrr decks took about twice the CPU time there as here (the
-first CI run on this machine, of 59fa5f8, took 107.2 CPU-minutes; since
-the change to DC operating points in 9ec39e4 each converter run has taken
-about 3 minutes more). A 2-core machine of that slower kind would need about 250
-CPU-minutes, about 125 minutes of wall time, which is over CI's stop of
-120.
+(section 1.4). That run was on a slower machine, where the same comparator,
+settling and psrr decks took about twice the CPU time that they take here.
+The first CI run on this machine, of 59fa5f8, took 107.2 CPU-minutes, and
+each converter run has taken about 3 minutes more since the change to DC
+operating points in 9ec39e4. A 2-core machine of the slower kind would need
+about 250 CPU-minutes, about 125 minutes of wall time, which is over CI's
+stop of 120.
 
 ## 2 Use
 
