@@ -77,8 +77,8 @@ CWO4P o4p 0 20f
 CWO4N o4n 0 20f
 
 * 10 Gohm from every node to ground, as in the converter deck: without it no
-* DC search (Newton, gmin or source stepping) finds the operating point, and
-* the configuration allows no transient fallback
+* DC search (Newton, gmin or source stepping) found the operating point at
+* ff, and the configuration allows no transient fallback
 .options rshunt=1e10
 
 .tran 0.1n 350n
